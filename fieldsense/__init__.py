@@ -1,0 +1,1 @@
+"""Layout library and channel generators of fieldsense-tiles."""

@@ -1,0 +1,101 @@
+"""Abstracts of generated device cells: outline and terminal shapes, read back from GDS."""
+
+import dataclasses
+from pathlib import Path
+
+import klayout.db as db
+
+
+class AbstractError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Abstract:
+    cell: str
+    bbox: tuple          # (x0, y0, x1, y1) in nm
+    pins: dict           # terminal -> (layer, (x0, y0, x1, y1)) in nm
+    diff: tuple = None   # diffusion outline
+    sd_pitch: int = 0    # offset at which a copy shares the source/drain diffusion of this one
+
+    @property
+    def width(self):
+        return self.bbox[2] - self.bbox[0]
+
+    @property
+    def height(self):
+        return self.bbox[3] - self.bbox[1]
+
+    def pin(self, name):
+        return self.pins[name][1]
+
+
+def _box(region):
+    box = region.bbox()
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def _load(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise AbstractError(f"generator output {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise AbstractError(f"generator output {path} cannot be read: {error}") from None
+    if layout.dbu != 0.001:
+        raise AbstractError(f"{path}: database unit {layout.dbu} um, expected 0.001")
+    top = layout.cell(cell)
+    if top is None:
+        raise AbstractError(f"{path} holds no cell {cell}")
+    return layout, top
+
+
+def _region(layout, top, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def _climb(kit, layout, top, start):
+    """The top metal of the contact chain that stands on the region start: the terminal's metal."""
+    reached = start
+    for cut, metal in kit.TERMINAL_CHAIN:
+        cuts = _region(layout, top, kit.LAYERS[cut]).interacting(reached)
+        if cuts.is_empty():
+            return db.Region()
+        reached = _region(layout, top, kit.LAYERS[metal]).interacting(cuts)
+    return reached
+
+
+def read_mos(kit, path, cell):
+    """A MOS device: terminals s (left diffusion), d (right diffusion) and g (gate contact)."""
+    layout, top = _load(path, cell)
+    diffusion = _region(layout, top, kit.LAYERS["diff"])
+    poly = _region(layout, top, kit.LAYERS["poly"])
+    if diffusion.count() != 1:
+        raise AbstractError(f"{cell}: {diffusion.count()} diffusion regions, one expected")
+    gate = diffusion & poly
+    if gate.is_empty():
+        raise AbstractError(f"{cell}: no gate, poly does not cross diffusion")
+    if gate.count() != 1:
+        raise AbstractError(f"{cell}: {gate.count()} gates, one finger expected")
+    sides = sorted((diffusion - poly).each(), key=lambda polygon: polygon.bbox().left)
+    if len(sides) != 2:
+        raise AbstractError(f"{cell}: {len(sides)} source/drain regions, two expected")
+    pins = {}
+    for name, side in zip(("s", "d"), sides):
+        metal = _climb(kit, layout, top, db.Region(side))
+        if metal.count() != 1:
+            raise AbstractError(f"{cell}: terminal {name} has {metal.count()} metal shapes, one expected")
+        pins[name] = (kit.TERMINAL_LAYER, _box(metal))
+    contacts_on_poly = _region(layout, top, kit.LAYERS[kit.TERMINAL_CHAIN[0][0]]).interacting(poly).not_interacting(diffusion)
+    metal = _climb(kit, layout, top, contacts_on_poly) if not contacts_on_poly.is_empty() else db.Region()
+    if metal.count() != 1:
+        raise AbstractError(f"{cell}: gate terminal has {metal.count()} metal shapes, one expected")
+    pins["g"] = (kit.TERMINAL_LAYER, _box(metal))
+    left, right = (side.bbox() for side in sides)
+    bbox = top.bbox()
+    return Abstract(cell, (bbox.left, bbox.bottom, bbox.right, bbox.top), pins, _box(diffusion), right.left - left.left)

@@ -1,0 +1,139 @@
+"""SkyWater SKY130: layers, grids, devices and the Magic back end."""
+
+import os
+import sys
+from pathlib import Path
+
+from .. import abstract, magic
+from .common import Mos, size_name
+
+NAME = "sky130"
+SIGNOFF_KIT = "sky130"
+LIBNAME = "fs"
+GRID = 5                      # nm
+PLACEMENT_PITCH = 5           # nm
+
+# SPICE
+DEVICES = {
+    "nhv": Mos("sky130_fd_pr__nfet_g5v0d10v5", "n", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
+    "phv": Mos("sky130_fd_pr__pfet_g5v0d10v5", "p", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
+}
+SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
+L_MAX = 20.0                  # longest device of the model bins, um
+W_MIN = 0.42
+
+# MATCHING AND HAND MODEL
+# Threshold mismatch per device (V um) from the statistical models; the EKV slope
+# factor and specific current per square fit one tt point of each device at 27 C.
+AVT = {"nhv": 8.2e-3, "phv": 12.0e-3}
+SLOPE_FACTOR = {"nhv": 1.35, "phv": 1.35}
+SPECIFIC_CURRENT = {"nhv": 180e-9, "phv": 60e-9}
+
+# GDS LAYERS
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nwell": (64, 20), "hvi": (75, 20),
+}
+TERMINAL_CHAIN = [("licon", "li"), ("mcon", "met1")]
+TERMINAL_LAYER = "metal1"
+
+# DRAWING (Magic paint types, sizes in nm)
+METALS = ["metal1", "metal2", "metal3"]
+WIRE = {"metal1": 230, "metal2": 300, "metal3": 400}
+SPACE = {"metal1": 140, "metal2": 140, "metal3": 300}
+VIAS = {
+    ("metal1", "metal2"): [("via1", 130), ("metal1", 160), ("metal2", 160)],
+    ("metal2", "metal3"): [("via2", 140), ("metal2", 200), ("metal3", 200)],
+}
+TAP_WIDTH = 600
+TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
+NWELL = "nwell"
+NWELL_ENCLOSURE = 600         # of an n tap ring
+DEVICE_SPACE = 600            # between diffusions of separate devices
+RING_SPACE = 1000             # from a device to the inner edge of its tap ring
+TAP_REACH = 15000             # LU.2 and LU.3: diffusion to the nearest tap
+
+
+def stack(lower, upper):
+    if METALS.index(upper) < METALS.index(lower):
+        lower, upper = upper, lower
+    if METALS.index(upper) - METALS.index(lower) != 1:
+        raise ValueError(f"no single via from {lower} to {upper}")
+    return lower, upper
+
+
+def via_shapes(lower, upper):
+    return [(layer, (-half, -half, half, half)) for layer, half in VIAS[(lower, upper)]]
+
+
+def tap_bar(canvas, box, kind):
+    """A straight tap of TAP_WIDTH, contacted along its middle and strapped on metal1."""
+    diffusion, contact = TAP[kind]
+    x0, y0, x1, y1 = box
+    along_x = x1 - x0 >= y1 - y0
+    if (y1 - y0 if along_x else x1 - x0) != TAP_WIDTH:
+        raise ValueError(f"tap bar {box} is not {TAP_WIDTH} nm wide")
+    for inset, layer in ((0, diffusion), ((TAP_WIDTH - 170) // 2, contact), ((TAP_WIDTH - 370) // 2, "locali"),
+                         ((TAP_WIDTH - 170) // 2, "viali"), (0, "metal1")):
+        canvas.rect(layer, (x0, y0 + inset, x1, y1 - inset) if along_x else (x0 + inset, y0, x1 - inset, y1))
+
+
+def tap_ring(canvas, box, kind):
+    """A closed tap ring of TAP_WIDTH whose outer edge is box."""
+    x0, y0, x1, y1 = box
+    width = TAP_WIDTH
+    for bar in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+        tap_bar(canvas, bar, kind)
+    if kind == "n":
+        grow = NWELL_ENCLOSURE
+        canvas.rect(NWELL, (x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+
+
+# DEVICES
+
+def _magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise magic.MagicError("PDK_ROOT is not set")
+    return Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+DEVICE_PROC = """
+proc fs_device {name gencell args} {
+    cellname create fs_scratch
+    load fs_scratch
+    box 0 0 0 0
+    magic::gencell $gencell dev {*}$args
+    select top cell
+    flatten $name
+    load $name
+    cellname delete fs_scratch
+    save $name
+    gds write $name.gds
+}
+"""
+
+
+def device_cell(kind, w, l):
+    return f"{LIBNAME}_{kind}_w{size_name(w)}_l{size_name(l)}"
+
+
+def generate_devices(requests, folder):
+    """Generate each (kind, w, l) with Magic's generator; returns {(kind, w, l): Abstract}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [DEVICE_PROC]
+    for kind, w, l in sorted(set(requests)):
+        device = DEVICES[kind]
+        lines.append(f"fs_device {device_cell(kind, w, l)} {device.generator} w {w:g} l {l:g} nf 1 "
+                     "guard 0 topc 1 botc 0 full_metal 1")
+    magic.run(_magicrc(), "\n".join(lines), folder, "devices")
+    return {(kind, w, l): abstract.read_mos(sys.modules[__name__], folder / f"{device_cell(kind, w, l)}.gds",
+                                           device_cell(kind, w, l))
+            for kind, w, l in set(requests)}
+
+
+def write_layout(canvas, folder, devices_folder):
+    """Export the canvas through laygo2's Magic interface and stream it out; returns the GDS path."""
+    return magic.export(canvas, _magicrc(), Path(folder), Path(devices_folder))
