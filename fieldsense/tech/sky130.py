@@ -22,12 +22,23 @@ SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
 L_MAX = 20.0                  # longest device of the model bins, um
 W_MIN = 0.42
 
+
+
+def spice_models(corner="tt"):
+    """The ngspice lines that load the kit's device models at a process corner."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return [f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {corner}"]
+
+
 # MATCHING AND HAND MODEL
-# Threshold mismatch per device (V um) from the statistical models; the EKV slope
-# factor and specific current per square fit one tt point of each device at 27 C.
+# Threshold mismatch per device (V um) from the statistical models. The EKV slope factor
+# and specific current per square fit gm/Id of a diode-connected 5/20 device at 50 nA,
+# tt, 27 C: 17.2 /V for nhv and 14.4 /V for phv in ngspice.
 AVT = {"nhv": 8.2e-3, "phv": 12.0e-3}
 SLOPE_FACTOR = {"nhv": 1.35, "phv": 1.35}
-SPECIFIC_CURRENT = {"nhv": 180e-9, "phv": 60e-9}
+SPECIFIC_CURRENT = {"nhv": 180e-9, "phv": 102e-9}
 
 # GDS LAYERS
 LAYERS = {
@@ -35,6 +46,8 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nwell": (64, 20), "hvi": (75, 20),
 }
+RING_CHECK = {"tap": (65, 44), "diff": (65, 20), "poly": (66, 20), "cuts": [(66, 44), (67, 44)], "strap": (68, 20),
+              "labels": [(68, 5), (68, 16)]}
 TERMINAL_CHAIN = [("licon", "li"), ("mcon", "met1")]
 TERMINAL_LAYER = "metal1"
 

@@ -1,0 +1,45 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KITS := sky130 sg13g2
+
+.PHONY: all build netlists unit check-rings signoff test clean
+
+all: build
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build: $(VENV)/installed
+	@start=$$(date +%s); \
+	for kit in $(KITS); do $(PY) -m fieldsense.build --kit $$kit; done; \
+	echo "make: netlists and layouts of $(KITS) built in $$(( $$(date +%s) - start )) s"
+
+netlists: $(VENV)/installed
+	$(PY) -m fieldsense.build --kit sky130 --netlists
+
+unit: build
+	$(PY) -m pytest -q
+
+# Stands in for signoff's lvs of ring_p, which has no device to match.
+RINGS := ring_p:VSS pair_cc:VDD mirror_1to20:VSS
+check-rings:
+	@for kit in $(KITS); do for entry in $(RINGS); do 	  $(PY) -m fieldsense.checks.rings --kit $$kit --net $${entry#*:} build/$$kit/gds/$${entry%%:*}.gds $${entry%%:*}; 	done; done
+
+# Only a last line of SIGNOFF PASS is signed off; OPEN leaves rows of signoff/pending, FAIL and ERROR stop here.
+signoff: build
+	@for kit in $(KITS); do \
+	  start=$$(date +%s); \
+	  signoff run signoff/channel_$$kit.toml | tee build/signoff_$$kit.txt; \
+	  echo "make: signoff run of channel_$$kit took $$(( $$(date +%s) - start )) s"; \
+	  tail -n 1 build/signoff_$$kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
+	done
+
+test: unit check-rings signoff
+
+clean:
+	rm -rf build

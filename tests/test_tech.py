@@ -1,0 +1,20 @@
+import pytest
+
+from fieldsense import tech
+
+
+def test_every_kit_loads():
+    for name in tech.KITS:
+        assert tech.load(name).NAME == name
+
+
+def test_unknown_kit_names_the_kits():
+    with pytest.raises(tech.UnknownKit) as error:
+        tech.load("nokit")
+    assert "nokit" in str(error.value) and "sky130" in str(error.value) and "sg13g2" in str(error.value)
+
+
+def test_kits_offer_the_same_interface():
+    names = [set(name for name in dir(tech.load(kit)) if name.isupper() or not name.startswith("_")) for kit in tech.KITS]
+    for required in ("DEVICES", "AVT", "LAYERS", "RING_CHECK", "TAP_REACH", "generate_devices", "write_layout", "tap_ring", "via_shapes"):
+        assert all(required in kit for kit in names), required

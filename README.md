@@ -1,0 +1,36 @@
+# fieldsense-tiles
+
+A library of laygo2 templates and grids for SkyWater SKY130 and IHP SG13G2, and with it a pulse-width readout
+channel for extended-gate pH pixels and a four-pixel column, signed off in both kits.
+
+## Set-up
+
+The project needs Magic, Netgen, KLayout, ngspice and `signoff` on the PATH, Python 3.11 with venv, and the
+process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2). Two commands set it up:
+
+```
+make        # builds every netlist and layout of both kits into build/, creating .venv on first use
+make test   # runs the unit tests, the guard-ring check and signoff run on both configurations
+```
+
+`signoff run signoff/channel_sky130.toml` and `signoff run signoff/channel_sg13g2.toml` are the sign-off. Only a
+last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`; `make test` accepts it and stops on `FAIL` or `ERROR`. CI runs `.ci/run`, which installs what it
+uses, calls `make test` and prints `signoff/pending`.
+
+laygo2 0.6.9 declares no dependencies but imports numpy, PyYAML and matplotlib at start, so pyproject.toml installs
+them beside it.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| fieldsense/ | kit modules (tech/), device abstracts, the laygo2 canvas, primitives, test cells, topology, sizing, checks |
+| netlists/ | kit-neutral SPICE of each cell, written by `make netlists` from fieldsense/cells.py |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, layout notes and the design review |
+| tests/ | pytest; cases/ holds our own test inputs, faults/ the planted faults |
+
+Each cell's layout and its kit netlist come from one description: the primitive that draws the layout also writes
+the kit-neutral netlist, `make` refuses to build when netlists/ differs from it, and the kit netlist that LVS reads
+is written from netlists/.
