@@ -6,7 +6,7 @@ from .primitives import Unit
 # MIRROR_1TO20: the Ims sink of the channel, 20 input units to one output unit
 MIRROR_CURRENT = 50e-9     # A in each unit
 MIRROR_INPUTS = 20
-MIRROR_STACK = 6           # devices of L_MAX in series, the same in both kits
+MIRROR_STACK = 10          # devices of L_MAX in series, the same in both kits; SG13G2, at 10 um each, needs ten
 MIRROR_TARGET = 0.004      # ratio sigma sized to, under the 0.5 % budget of each 1:20 mirror
 CASCODE_L = 2.0
 

@@ -189,7 +189,7 @@ def current_mirror(kit, abstracts, name, unit, ratio=(20, 1), cascode=None, dumm
             xs.add(cx), ys.add(cy)
 
     # ROUTES
-    grid = canvas.grid("metal2", kit.TERMINAL_LAYER, xs, ys)
+    grid = canvas.grid(kit.METALS[1], kit.TERMINAL_LAYER, xs, ys)
     reach = {gate_x: [link_y], **{x: [] for x in bus_x.values()}}
     for kind, start, end in plans:
         canvas.route(grid, [start, end], [False, kind != "rail"])
@@ -210,9 +210,9 @@ def current_mirror(kit, abstracts, name, unit, ratio=(20, 1), cascode=None, dumm
         half = kit.TAP_WIDTH // 2
         kit.tap_bar(canvas, (outer[0], middle - half, outer[2], middle + half), tap)
     for net, x in bus_x.items():
-        half = kit.WIRE["metal2"] // 2
+        half = kit.WIRE[kit.METALS[1]] // 2
         low = min(reach[x])
-        canvas.pin(net, "metal2", (x - half, low - half, x + half, low + half))
+        canvas.pin(net, kit.METALS[1], (x - half, low - half, x + half, low + half))
     canvas.pin(rail, kit.TERMINAL_LAYER, (outer[0], outer[1], outer[0] + kit.TAP_WIDTH, outer[3]))
     facts = {"rows": rows, "tap_bars": len(cuts), "input_units": rows.count("a"), "output_units": rows.count("b"), "dummies": rows.count("d"),
              "stack": unit.stack, "outline": outer}
@@ -249,7 +249,7 @@ def cc_pair(kit, abstracts, name, unit):
     circuit = pair_circuit(name, unit)
     canvas = Canvas(kit, name)
     device = abstracts[unit.device]
-    half = kit.WIRE["metal2"] // 2
+    half = kit.WIRE[kit.METALS[1]] // 2
     source = device.pin("s")
     inside = (max(source[1], device.diff[1]), min(source[3], device.diff[3]))
     if inside[1] - inside[0] < 2 * TRACK + 2 * half:
@@ -315,7 +315,7 @@ def cc_pair(kit, abstracts, name, unit):
         ys.add(hy)
 
     # ROUTES
-    grid = canvas.grid(kit.TERMINAL_LAYER, "metal2", xs, ys)
+    grid = canvas.grid(kit.TERMINAL_LAYER, kit.METALS[1], xs, ys)
     for job in jobs:
         if job[0] == "via":
             canvas.route(grid, [job[1], job[1]], [True, False])

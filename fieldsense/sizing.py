@@ -32,13 +32,21 @@ def ratio_sigma(kit, kind, current, w, l_total, inputs, outputs=1):
     return gm_over_id(kit, kind, current, w, l_total) * per_unit * math.sqrt(1 / outputs + 1 / inputs)
 
 
+def lengths(kit):
+    """Device lengths that the hand analysis tries: whole microns up to the model's longest."""
+    return [float(length) for length in range(1, int(kit.L_MAX) + 1)] + ([kit.L_MAX] if kit.L_MAX % 1 else [])
+
+
 def mirror_unit(kit, kind, current, inputs, target, stack, name="unit"):
-    """The narrowest unit of stack devices of L_MAX whose ratio sigma is within target."""
+    """The unit of stack devices with the least gate area whose ratio sigma is within target."""
     if target <= 0 or stack < 1:
         raise ValueError(f"target sigma {target} and stack {stack} must be positive")
-    l_total = stack * kit.L_MAX
+    best = None
     for w in WIDTHS:
-        sigma = ratio_sigma(kit, kind, current, w, l_total, inputs)
-        if sigma <= target:
-            return MirrorUnit(Unit(kind, w, kit.L_MAX, stack, name), gm_over_id(kit, kind, current, w, l_total), sigma, w * l_total)
-    raise ValueError(f"no {kind} unit up to {max(WIDTHS)} um wide with {stack} x {kit.L_MAX} um reaches {target:.2%}")
+        for l in lengths(kit):
+            sigma = ratio_sigma(kit, kind, current, w, stack * l, inputs)
+            if sigma <= target and (best is None or (w * l, w) < (best.area / stack, best.unit.w)):
+                best = MirrorUnit(Unit(kind, w, l, stack, name), gm_over_id(kit, kind, current, w, stack * l), sigma, w * l * stack)
+    if best is None:
+        raise ValueError(f"no {kind} unit up to {max(WIDTHS)} um wide with {stack} x {kit.L_MAX} um reaches {target:.2%}")
+    return best

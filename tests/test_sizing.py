@@ -37,13 +37,22 @@ def test_gm_id_against_ngspice(kit, kind, tmp_path):
     assert sizing.gm_over_id(kit, kind, 50e-9, 5, 20) == pytest.approx(simulated, rel=0.15)
 
 
-def test_narrowest_width_that_meets_the_target(kit):
-    stack = 6
-    l_total = stack * kit.L_MAX
-    sigmas = {w: sizing.ratio_sigma(kit, "nhv", 50e-9, w, l_total, 20) for w in sizing.WIDTHS}
-    w1, w2 = sizing.WIDTHS[1], sizing.WIDTHS[2]
-    assert sizing.mirror_unit(kit, "nhv", 50e-9, 20, sigmas[w1] * 1.0001, stack).unit.w == w1
-    assert sizing.mirror_unit(kit, "nhv", 50e-9, 20, sigmas[w1] * 0.9999, stack).unit.w == w2
+def test_least_area_that_meets_the_target(kit):
+    stack = 10
+    chosen = sizing.mirror_unit(kit, "nhv", 50e-9, 20, 0.004, stack)
+    assert chosen.sigma <= 0.004
+    for w in sizing.WIDTHS:
+        for l in sizing.lengths(kit):
+            if w * l * stack < chosen.area:
+                assert sizing.ratio_sigma(kit, "nhv", 50e-9, w, stack * l, 20) > 0.004, (w, l)
+
+
+@pytest.mark.parametrize("scale, same", [(1.0001, True), (0.9999, False)])
+def test_target_just_either_side_of_a_unit(kit, scale, same):
+    chosen = sizing.mirror_unit(kit, "nhv", 50e-9, 20, 0.004, 10)
+    again = sizing.mirror_unit(kit, "nhv", 50e-9, 20, chosen.sigma * scale, 10)
+    assert (again.unit == chosen.unit) == same
+    assert again.sigma <= chosen.sigma * scale
 
 
 def test_unreachable_and_bad_targets_fail(kit):

@@ -1,0 +1,249 @@
+"""IHP SG13G2: layers, grids, devices and the KLayout back end."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import abstract, klayout_export
+from .common import Mos, size_name
+
+NAME = "sg13g2"
+SIGNOFF_KIT = "ihp-sg13g2"
+LIBNAME = "fs"
+GRID = 5                      # nm
+PLACEMENT_PITCH = 5           # nm
+
+# SPICE
+DEVICES = {
+    "nhv": Mos("sg13_hv_nmos", "n", "nmosHV"),
+    "phv": Mos("sg13_hv_pmos", "p", "pmosHV"),
+}
+SIZE_SUFFIX = "u"             # the kit's subcircuits take metres, so 1 um is written 1u
+L_MAX = 10.0                  # valid range of the hv PSP models, um
+W_MIN = 0.30
+
+CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+
+
+def _root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2" / "libs.tech"
+
+
+def spice_models(corner="tt"):
+    """The ngspice lines that load the kit's hv device models at a process corner."""
+    if corner not in CORNERS:
+        raise ValueError(f"no hv MOS corner '{corner}': the corners are {', '.join(CORNERS)}")
+    root = _root() / "ngspice"
+    # The PSP models are OSDI devices, which ngspice must load before it reads the netlist.
+    return [f".lib {root}/models/cornerMOShv.lib {CORNERS[corner]}", ".control",
+            *(f"pre_osdi {root}/osdi/{name}" for name in OSDI), ".endc"]
+
+
+# MATCHING AND HAND MODEL
+# Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib. The EKV constants fit
+# one operating point of a diode-connected 5/20 device at 50 nA, tt, 27 C in ngspice: the slope
+# factor is 1 + gmb/gm there, and the specific current then gives the simulated gm/Id, which is
+# 17.6 /V (gmb/gm 0.336) for nhv and 12.7 /V (gmb/gm 0.494) for phv. Two 5/10 devices in series,
+# inside the models' length range, sit within 3 mV of the same gate voltage.
+AVT = {"nhv": 7.0e-3, "phv": 4.5e-3}
+SLOPE_FACTOR = {"nhv": 1.34, "phv": 1.49}
+SPECIFIC_CURRENT = {"nhv": 188e-9, "phv": 95e-9}
+
+# GDS LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2), "Metal5.pin": (67, 2),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "Metal5.text": (67, 25),
+}
+LAYERS["diff"], LAYERS["poly"] = LAYERS["Activ"], LAYERS["GatPoly"]   # the roles abstract.read_mos looks up
+RING_CHECK = {"tap": LAYERS["Activ"], "diff": LAYERS["Activ"], "poly": LAYERS["GatPoly"], "cuts": [LAYERS["Cont"]],
+              "strap": LAYERS["Metal1"], "labels": [LAYERS["Metal1.text"], LAYERS["Metal1.pin"]]}
+TERMINAL_CHAIN = [("Cont", "Metal1")]
+TERMINAL_LAYER = "Metal1"
+
+# DRAWING (layer names of LAYERS, sizes in nm)
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+WIRE = {"Metal1": 200, "Metal2": 240, "Metal3": 240, "Metal4": 240, "Metal5": 240}
+SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210, "Metal5": 210}
+# Half sizes: the cut, then each metal with at least 50 nm of endcap all round. The upper pads are
+# 0.38 um square, so that a via that ends a single wire alone still meets the 0.144 um2 area of Metal2 up.
+VIAS = {
+    ("Metal1", "Metal2"): [("Via1", 95), ("Metal1", 145), ("Metal2", 190)],
+    ("Metal2", "Metal3"): [("Via2", 95), ("Metal2", 190), ("Metal3", 190)],
+    ("Metal3", "Metal4"): [("Via3", 95), ("Metal3", 190), ("Metal4", 190)],
+    ("Metal4", "Metal5"): [("Via4", 95), ("Metal4", 190), ("Metal5", 190)],
+}
+TAP_WIDTH = 600
+NWELL = "NWell"
+NWELL_ENCLOSURE = 620         # of an n tap ring
+PSD_ENCLOSURE = 30            # pSD.c1, of a p tap
+DEVICE_SPACE = 1000           # between device outlines, which are ThickGateOx: above TGO.e (860)
+RING_SPACE = 1000             # from a device to the inner edge of its tap ring
+TAP_REACH = 20000             # LU.b: n+ diffusion to the nearest substrate tie
+
+# RULES (nm)
+CONT = 160                    # Cnt.a
+CONT_SPACE = 180              # Cnt.b
+CONT_IN_ACTIV = 70            # Cnt.c
+CONT_IN_POLY = 70             # Cnt.d
+CONT_TO_GATE = 110            # Cnt.f
+METAL_ENDCAP = 50             # M1.c1
+METAL1_AREA = 90000           # M1.d, nm2
+GATE_PAD_GAP = 200            # M1.b (180) and a margin, from the top of the source and drain metal to the gate pad
+
+
+def stack(lower, upper):
+    if METALS.index(upper) < METALS.index(lower):
+        lower, upper = upper, lower
+    if METALS.index(upper) - METALS.index(lower) != 1:
+        raise ValueError(f"no single via from {lower} to {upper}")
+    return lower, upper
+
+
+def via_shapes(lower, upper):
+    return [(layer, (-half, -half, half, half)) for layer, half in VIAS[(lower, upper)]]
+
+
+def _cuts(start, stop):
+    """Lower edges of a centred row of contacts between start and stop, on the 5 nm grid."""
+    count = (stop - start + CONT_SPACE) // (CONT + CONT_SPACE)
+    if count < 1:
+        return []
+    first = start + (stop - start - count * CONT - (count - 1) * CONT_SPACE) // 2 // GRID * GRID
+    return [first + k * (CONT + CONT_SPACE) for k in range(count)]
+
+
+# TAPS
+
+def tap_bar(canvas, box, kind):
+    """A straight tap of TAP_WIDTH, contacted along its middle and strapped on Metal1 over its whole width.
+
+    Contacts keep TAP_WIDTH clear of both ends, so bars that cross or meet at a corner never crowd each other's."""
+    x0, y0, x1, y1 = box
+    along_x = x1 - x0 >= y1 - y0
+    if (y1 - y0 if along_x else x1 - x0) != TAP_WIDTH:
+        raise ValueError(f"tap bar {box} is not {TAP_WIDTH} nm wide")
+    canvas.rect("Activ", box)
+    if kind == "p":
+        grow = PSD_ENCLOSURE
+        canvas.rect("pSD", (x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+    canvas.rect("Metal1", box)
+    across = ((y0 if along_x else x0) + TAP_WIDTH // 2 - CONT // 2) // GRID * GRID
+    start, stop = (x0, x1) if along_x else (y0, y1)
+    for position in _cuts(start + TAP_WIDTH, stop - TAP_WIDTH):
+        if along_x:
+            canvas.rect("Cont", (position, across, position + CONT, across + CONT))
+        else:
+            canvas.rect("Cont", (across, position, across + CONT, position + CONT))
+
+
+def tap_ring(canvas, box, kind):
+    """A closed tap ring of TAP_WIDTH whose outer edge is box; an n ring sits in its own NWell."""
+    x0, y0, x1, y1 = box
+    width = TAP_WIDTH
+    for bar in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+        tap_bar(canvas, bar, kind)
+    if kind == "n":
+        grow = NWELL_ENCLOSURE
+        canvas.rect(NWELL, (x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+
+
+# DEVICES
+
+PCELL_SCRIPT = '''
+import pya
+
+for name, pcell, params in {requests!r}:
+    layout = pya.Layout()
+    layout.dbu = {dbu!r}
+    layout.technology_name = "sg13g2"
+    device = layout.create_cell(pcell, "SG13_dev", params)
+    if device is None:
+        raise RuntimeError("SG13_dev offers no PCell " + pcell)
+    top = layout.create_cell(name)
+    top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    top.flatten(True)
+    layout.write(name + "_pcell.gds")
+'''
+
+
+def device_cell(kind, w, l):
+    return f"{LIBNAME}_{kind}_w{size_name(w)}_l{size_name(l)}"
+
+
+def _merged(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+def _wrap(path, name, target):
+    """Read the PCell's device, make its ends symmetric, add a gate contact above the diffusion and write target."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    diffusion = _merged(layout, cell, "Activ").bbox()
+    gate = (_merged(layout, cell, "GatPoly") & _merged(layout, cell, "Activ")).bbox()
+    if gate.width() < CONT + 2 * CONT_IN_POLY:
+        raise ValueError(f"{name}: a {gate.width()} nm gate is too short for a contact on it")
+    shapes = []
+
+    # ENDS
+    # The PCell puts its contact columns 70 nm from the diffusion's ends but 110 nm from the gate. Widen
+    # both ends by the difference, and everything that encloses them, so that a copy placed at sd_pitch
+    # shares one contact column with this device instead of overlapping it by 40 nm.
+    widen = CONT_TO_GATE - CONT_IN_ACTIV
+    for layer in ("Activ", "pSD", "NWell", "ThickGateOx"):
+        region = _merged(layout, cell, layer)
+        if not region.is_empty():
+            box = region.bbox()
+            shapes.append((layer, db.Box(box.left - widen, box.bottom, box.right + widen, box.top)))
+
+    # GATE CONTACT
+    metal_bottom = diffusion.top + GATE_PAD_GAP
+    cut_bottom = metal_bottom + METAL_ENDCAP
+    cuts = _cuts(gate.left + CONT_IN_POLY, gate.right - CONT_IN_POLY)
+    metal_left, metal_right = cuts[0] - METAL_ENDCAP, cuts[-1] + CONT + METAL_ENDCAP
+    height = max(CONT + 2 * METAL_ENDCAP, math.ceil(METAL1_AREA / (metal_right - metal_left) / GRID) * GRID)
+    # The pad's GatPoly reaches down into the gate's own endcap, so gate and pad are one shape.
+    shapes += [("GatPoly", db.Box(gate.left, gate.top, gate.right, cut_bottom + CONT + CONT_IN_POLY)),
+               ("Metal1", db.Box(metal_left, metal_bottom, metal_right, metal_bottom + height))]
+    shapes += [("Cont", db.Box(x, cut_bottom, x + CONT, cut_bottom + CONT)) for x in cuts]
+
+    for layer, box in shapes:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    layout.write(str(target))
+
+
+def generate_devices(requests, folder):
+    """Generate each (kind, w, l) from the SG13_dev PCells with a gate contact of ours; returns {(kind, w, l): Abstract}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    requests = sorted(set(requests))
+    jobs = []
+    for kind, w, l in requests:
+        if w < W_MIN or l > L_MAX:
+            raise ValueError(f"{kind} {w}/{l} lies outside the models' range (w from {W_MIN}, l up to {L_MAX} um)")
+        jobs.append((device_cell(kind, w, l), DEVICES[kind].generator, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}))
+
+    # Every PCell variant is named after its PCell, so two device files would merge on reading: flatten each.
+    klayout_export.run(PCELL_SCRIPT.format(requests=jobs, dbu=klayout_export.DBU), folder, "devices", _root() / "klayout")
+    for name, _, _ in jobs:
+        raw = folder / f"{name}_pcell.gds"
+        _wrap(raw, name, folder / f"{name}.gds")
+        raw.unlink()
+    return {(kind, w, l): abstract.read_mos(sys.modules[__name__], folder / f"{device_cell(kind, w, l)}.gds",
+                                           device_cell(kind, w, l))
+            for kind, w, l in requests}
+
+
+def write_layout(canvas, folder, devices_folder):
+    """Assemble the canvas with klayout.db; returns the GDS path."""
+    return klayout_export.export(canvas, Path(folder), Path(devices_folder))
