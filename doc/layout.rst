@@ -18,14 +18,18 @@ canvas.
        flattened into a cell named ``fs_<kind>_w<w>_l<l>``
      - laygo2's Magic export, then Magic's ``gds write``
    * - SG13G2
-     - the SG13_dev PCells nmosHV and pmosHV in ``klayout -zz``, with a gate contact added on top
-     - klayout.db, from the laygo2 design
+     - the SG13_dev PCells nmosHV and pmosHV in ``klayout -zz``, flattened, with a gate contact added on top and
+       both diffusion ends widened by 40 nm
+     - klayout.db in batch KLayout, from the laygo2 design
+
+The PCells place their contacts 70 nm from a diffusion end but 110 nm from the gate, so two devices abutted at the
+source/drain pitch would overlap their contacts by 40 nm. Widening the diffusion ends, with the implant, well and
+thick-oxide layers around them, makes the contacts of abutted devices coincide.
 
 Primitives
 ----------
 
-``current_mirror`` puts one unit in each row. A unit is a series stack of devices of the model's longest length on
-one diffusion, with its cascode device at the drain end, so the stack needs no metal between its devices. The rows
+``current_mirror`` puts one unit in each row. A unit is a series stack of devices on one diffusion, with its cascode device at the drain end, so the stack needs no metal between its devices. The rows
 are interdigitated from the bottom with a dummy row at each end, and tap bars cut the rows into blocks so that
 every diffusion lies within the kit's latch-up reach of a tap (15 um on SKY130, 20 um on SG13G2). Sources run left
 to the ring, gates to a bus on the left, and drains and cascode gates to buses on the right.
@@ -34,7 +38,9 @@ to the ring, gates to a bus on the left, and drains and cascode gates to buses o
 n-tap ring for a PMOS pair. Each row has horizontal tracks for TAIL, DA and DB across the devices and two gate
 tracks above them. The dummies are tied to the ring through metal 1 columns at the row ends.
 
-``guard_ring`` draws a closed tap ring, contacted along its whole length and strapped on metal 1. Dummies are covered
+``guard_ring`` draws a closed tap ring, strapped on metal 1 and contacted along each side. On SG13G2 the contacts
+stop 0.6 um short of each bar end, so that crossing bars never crowd their contacts, and the ring corners carry
+none. Dummies are covered
 by metal 1 so that all their terminals sit on the rail, and signoff's LVS drops them as shorted dummies, in the
 schematic as well.
 
