@@ -1,40 +1,25 @@
 """Batch KLayout and klayout.db: PCell generation and the assembly of laygo2 designs into GDS."""
 
 import os
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
-DONE = "FIELDSENSE KLAYOUT DONE"
-TIMEOUT = 900  # s
+from . import batch
+from .batch import DONE, BatchError
+
 DBU = 0.001    # um, so that laygo2's integer coordinates are nm
 
 
-class KLayoutError(RuntimeError):
+class KLayoutError(BatchError):
     pass
 
 
 def run(script, folder, stem, klayout_path):
-    """Run a Python script in batch KLayout inside folder, with KLAYOUT_PATH at klayout_path; a missing end marker fails."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{stem}.py"
-    path.write_text(script + f"\nprint({DONE!r})\n")
+    """Run a Python script in batch KLayout inside folder, with KLAYOUT_PATH at klayout_path."""
     environment = {**os.environ, "KLAYOUT_PATH": str(klayout_path)}
-    try:
-        result = subprocess.run(["klayout", "-zz", "-r", path.name], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise KLayoutError("klayout is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise KLayoutError(f"KLayout ran past {TIMEOUT} s on {path}") from None
-    output = result.stdout + result.stderr
-    (folder / f"{stem}.log").write_text(output)
-    if result.returncode or DONE not in output:
-        raise KLayoutError(f"KLayout failed on {path}: {output.strip().splitlines()[-3:]}")
-    return output
+    return batch.run("KLayout", ["klayout", "-zz", "-r"], script + f"\nprint({DONE!r})\n", folder, stem, "py", environment)
 
 
 # ASSEMBLY

@@ -15,6 +15,20 @@ def _xy(box):
     return np.array([[box[0], box[1]], [box[2], box[3]]])
 
 
+def stack(kit, lower, upper):
+    """The pair of adjacent metals (lower first) that one via joins."""
+    metals = kit.METALS
+    if metals.index(upper) < metals.index(lower):
+        lower, upper = upper, lower
+    if metals.index(upper) - metals.index(lower) != 1:
+        raise LayoutError(f"no single via from {lower} to {upper}")
+    return lower, upper
+
+
+def via_shapes(kit, lower, upper):
+    return [(layer, (-half, -half, half, half)) for layer, half in kit.VIAS[(lower, upper)]]
+
+
 def _snap(value, grid):
     if value % grid:
         raise LayoutError(f"{value} nm is off the {grid} nm grid")
@@ -84,7 +98,7 @@ class Canvas:
     def via_template(self, lower, upper):
         key = (lower, upper)
         if key not in self.vias:
-            shapes = self.kit.via_shapes(lower, upper)
+            shapes = via_shapes(self.kit, lower, upper)
 
             def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
                 elements = {f"{layer}{index}": Rect(xy=_xy(box), layer=[layer, "drawing"]) for index, (layer, box) in enumerate(shapes)}
@@ -104,7 +118,7 @@ class Canvas:
         kit = self.kit
         xs, ys = sorted(set(xs)), sorted(set(ys))
         span = max(xs + ys) + 1
-        via = self.via_template(*kit.stack(vertical, horizontal))
+        via = self.via_template(*stack(kit, vertical, horizontal))
         width_v, width_h = kit.WIRE[vertical], kit.WIRE[horizontal]
         return RoutingGrid(
             name=f"{vertical}_{horizontal}",

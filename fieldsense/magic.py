@@ -1,39 +1,27 @@
 """Batch Magic: device generation, laygo2 export and stream-out."""
 
-import subprocess
 from pathlib import Path
 
 import laygo2.interface.magic
 from laygo2.object.database import Design, Library
 
-DONE = "FIELDSENSE MAGIC DONE"
-TIMEOUT = 900  # s
+from . import batch
+from .batch import DONE, BatchError
 
 
-class MagicError(RuntimeError):
+class MagicError(BatchError):
     pass
 
 
 def run(magicrc, script, folder, stem):
-    """Run script in batch Magic inside folder; any Tcl error or a missing end marker fails."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    """Run script in batch Magic inside folder; a Tcl error fails the run as well."""
     if not Path(magicrc).is_file():
         raise MagicError(f"no Magic start-up file {magicrc}")
-    path = folder / f"{stem}.tcl"
-    path.write_text(script + f"\nputs \"{DONE}\"\nquit -noprompt\n")
-    try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), path.name], cwd=folder,
-                                capture_output=True, text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise MagicError("magic is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise MagicError(f"Magic ran past {TIMEOUT} s on {path}") from None
-    output = result.stdout + result.stderr
-    (folder / f"{stem}.log").write_text(output)
+    text = script + f'\nputs "{DONE}"\nquit -noprompt\n'
+    output = batch.run("Magic", ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc)], text, folder, stem, "tcl")
     bad = [line for line in output.splitlines() if line.startswith("Error") or "invalid command" in line]
-    if result.returncode or bad or DONE not in output:
-        raise MagicError(f"Magic failed on {path}: {(bad or output.splitlines()[-3:])}")
+    if bad:
+        raise MagicError(f"Magic failed on {Path(folder) / stem}.tcl: {bad[:3]}")
     return output
 
 

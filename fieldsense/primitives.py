@@ -69,10 +69,15 @@ def _rail(kind):
 
 
 def guard_ring(canvas, inner, kind):
-    """A closed tap ring around the region inner; returns its outer box."""
-    width = canvas.kit.TAP_WIDTH
-    outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
-    canvas.kit.tap_ring(canvas, outer, kind)
+    """A closed tap ring around the region inner, of four tap bars; an n ring sits in its own n-well. Returns its outer box."""
+    kit = canvas.kit
+    width = kit.TAP_WIDTH
+    x0, y0, x1, y1 = outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    for bar in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+        kit.tap_bar(canvas, bar, kind)
+    if kind == "n":
+        grow = kit.NWELL_ENCLOSURE
+        canvas.rect(kit.NWELL, (x0 - grow, y0 - grow, x1 + grow, y1 + grow))
     return outer
 
 

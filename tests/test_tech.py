@@ -16,5 +16,5 @@ def test_unknown_kit_names_the_kits():
 
 def test_kits_offer_the_same_interface():
     names = [set(name for name in dir(tech.load(kit)) if name.isupper() or not name.startswith("_")) for kit in tech.KITS]
-    for required in ("DEVICES", "AVT", "LAYERS", "RING_CHECK", "TAP_REACH", "generate_devices", "write_layout", "tap_ring", "via_shapes"):
+    for required in ("DEVICES", "AVT", "LAYERS", "RING_CHECK", "TAP_REACH", "VIAS", "METALS", "generate_devices", "write_layout", "tap_bar"):
         assert all(required in kit for kit in names), required

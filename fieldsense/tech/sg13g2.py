@@ -101,18 +101,6 @@ METAL1_AREA = 90000           # M1.d, nm2
 GATE_PAD_GAP = 200            # M1.b (180) and a margin, from the top of the source and drain metal to the gate pad
 
 
-def stack(lower, upper):
-    if METALS.index(upper) < METALS.index(lower):
-        lower, upper = upper, lower
-    if METALS.index(upper) - METALS.index(lower) != 1:
-        raise ValueError(f"no single via from {lower} to {upper}")
-    return lower, upper
-
-
-def via_shapes(lower, upper):
-    return [(layer, (-half, -half, half, half)) for layer, half in VIAS[(lower, upper)]]
-
-
 def _cuts(start, stop):
     """Lower edges of a centred row of contacts between start and stop, on the 5 nm grid."""
     count = (stop - start + CONT_SPACE) // (CONT + CONT_SPACE)
@@ -144,17 +132,6 @@ def tap_bar(canvas, box, kind):
             canvas.rect("Cont", (position, across, position + CONT, across + CONT))
         else:
             canvas.rect("Cont", (across, position, across + CONT, position + CONT))
-
-
-def tap_ring(canvas, box, kind):
-    """A closed tap ring of TAP_WIDTH whose outer edge is box; an n ring sits in its own NWell."""
-    x0, y0, x1, y1 = box
-    width = TAP_WIDTH
-    for bar in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
-        tap_bar(canvas, bar, kind)
-    if kind == "n":
-        grow = NWELL_ENCLOSURE
-        canvas.rect(NWELL, (x0 - grow, y0 - grow, x1 + grow, y1 + grow))
 
 
 # DEVICES

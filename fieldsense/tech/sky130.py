@@ -23,7 +23,6 @@ L_MAX = 20.0                  # longest device of the model bins, um
 W_MIN = 0.42
 
 
-
 def spice_models(corner="tt"):
     """The ngspice lines that load the kit's device models at a process corner."""
     root = os.environ.get("PDK_ROOT")
@@ -68,18 +67,6 @@ RING_SPACE = 1000             # from a device to the inner edge of its tap ring
 TAP_REACH = 15000             # LU.2 and LU.3: diffusion to the nearest tap
 
 
-def stack(lower, upper):
-    if METALS.index(upper) < METALS.index(lower):
-        lower, upper = upper, lower
-    if METALS.index(upper) - METALS.index(lower) != 1:
-        raise ValueError(f"no single via from {lower} to {upper}")
-    return lower, upper
-
-
-def via_shapes(lower, upper):
-    return [(layer, (-half, -half, half, half)) for layer, half in VIAS[(lower, upper)]]
-
-
 def tap_bar(canvas, box, kind):
     """A straight tap of TAP_WIDTH, contacted along its middle and strapped on metal1."""
     diffusion, contact = TAP[kind]
@@ -90,17 +77,6 @@ def tap_bar(canvas, box, kind):
     for inset, layer in ((0, diffusion), ((TAP_WIDTH - 170) // 2, contact), ((TAP_WIDTH - 370) // 2, "locali"),
                          ((TAP_WIDTH - 170) // 2, "viali"), (0, "metal1")):
         canvas.rect(layer, (x0, y0 + inset, x1, y1 - inset) if along_x else (x0 + inset, y0, x1 - inset, y1))
-
-
-def tap_ring(canvas, box, kind):
-    """A closed tap ring of TAP_WIDTH whose outer edge is box."""
-    x0, y0, x1, y1 = box
-    width = TAP_WIDTH
-    for bar in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
-        tap_bar(canvas, bar, kind)
-    if kind == "n":
-        grow = NWELL_ENCLOSURE
-        canvas.rect(NWELL, (x0 - grow, y0 - grow, x1 + grow, y1 + grow))
 
 
 # DEVICES
