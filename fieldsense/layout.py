@@ -43,7 +43,6 @@ class Canvas:
         self.name = name
         self.design = Design(name=name, libname=kit.LIBNAME)
         self.templates = {}
-        self.pins = {}
         self.count = 0
         pitch = kit.PLACEMENT_PITCH
         self.placement = PlacementGrid(name="placement", vgrid=OneDimGrid(name="x", scope=[0, pitch], elements=[0]),
@@ -72,9 +71,6 @@ class Canvas:
         self.design.place(instance, self.placement, [x // pitch, y // pitch])
         return instance
 
-    def instances(self):
-        return [element for element in self.design.elements.values() if type(element).__name__ == "Instance"]
-
     # SHAPES
 
     def rect(self, layer, box):
@@ -90,7 +86,6 @@ class Canvas:
         """A port: a labelled shape on metal in the top cell."""
         pin = Pin(xy=_xy(box), layer=[layer, "pin"], netname=net, name=net)
         self.design.append(pin)
-        self.pins[net] = (layer, tuple(box))
         return pin
 
     # ROUTING
