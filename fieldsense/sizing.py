@@ -17,19 +17,67 @@ class MirrorUnit:
     area: float              # um2 of gate in one unit
 
 
+def _forward(v):
+    """EKV forward current, normalised to the specific current, at a normalised pinch-off to source voltage v."""
+    return math.log1p(math.exp(v / 2)) ** 2 if v < 80 else (v / 2) ** 2
+
+
+def _forward_inverse(value):
+    return 2 * math.log(math.expm1(math.sqrt(value)))
+
+
 def gm_over_id(kit, kind, current, w, l):
-    """EKV gm/Id of a device of w/l (um) at current (A)."""
+    """EKV gm/Id in saturation of a device of w/l (um) at current (A)."""
     if current <= 0 or w <= 0 or l <= 0:
         raise ValueError(f"gm/Id needs a positive current and size, not {current} A, {w}/{l}")
+    v = _forward_inverse(current / (kit.SPECIFIC_CURRENT[kind] * w / l))
+    share = math.exp(v / 2) / (1 + math.exp(v / 2))
+    return share / (math.log1p(math.exp(v / 2)) * kit.SLOPE_FACTOR[kind] * THERMAL_VOLTAGE)
+
+
+def _stack_current(pinch, segment):
+    """Saturation current of a series stack whose devices have the normalised pinch-off voltages pinch."""
+    low, high = 0.0, segment * _forward(pinch[0])
+    for _ in range(100):
+        current = (low + high) / 2
+        source, carried = 0.0, True
+        for index, level in enumerate(pinch):
+            left = _forward(level - source) - current / segment
+            if index < len(pinch) - 1:
+                if left <= 0:
+                    carried = False
+                    break
+                source = level - _forward_inverse(left)
+        if carried and left >= 0:
+            low = current
+        else:
+            high = current
+    return low
+
+
+def stack_weights(kit, kind, current, w, l, stack):
+    """Relative current change (1/V) for a threshold shift of each device of a saturated stack, source end first.
+
+    The drain end, with the least inversion charge, weighs most, so a stack matches like fewer devices than it holds."""
+    if current <= 0 or w <= 0 or l <= 0 or stack < 1:
+        raise ValueError(f"stack weights need a positive current, size and count, not {current} A, {w}/{l} x {stack}")
     slope = kit.SLOPE_FACTOR[kind]
-    inversion = current / (kit.SPECIFIC_CURRENT[kind] * w / l)
-    return 2 / (slope * THERMAL_VOLTAGE * (1 + math.sqrt(1 + 4 * inversion)))
+    segment = kit.SPECIFIC_CURRENT[kind] * w / l
+    level = _forward_inverse(current * stack / segment)
+    nominal = _stack_current([level] * stack, segment)
+    step = 1e-4   # V of threshold
+    weights = []
+    for index in range(stack):
+        pinch = [level] * stack
+        pinch[index] -= step / (slope * THERMAL_VOLTAGE)
+        weights.append((nominal - _stack_current(pinch, segment)) / (nominal * step))
+    return weights
 
 
-def ratio_sigma(kit, kind, current, w, l_total, inputs, outputs=1):
-    """Relative sigma of the output/input ratio of a mirror of unit w/l_total, from threshold mismatch."""
-    per_unit = kit.AVT[kind] / math.sqrt(w * l_total)
-    return gm_over_id(kit, kind, current, w, l_total) * per_unit * math.sqrt(1 / outputs + 1 / inputs)
+def ratio_sigma(kit, kind, current, w, l, stack, inputs, outputs=1):
+    """Relative sigma of the output/input ratio of a mirror whose unit is a stack of w/l devices, from threshold mismatch."""
+    spread = math.sqrt(sum(weight ** 2 for weight in stack_weights(kit, kind, current, w, l, stack)))
+    return spread * kit.AVT[kind] / math.sqrt(w * l) * math.sqrt(1 / outputs + 1 / inputs)
 
 
 def lengths(kit):
@@ -44,7 +92,7 @@ def mirror_unit(kit, kind, current, inputs, target, stack, name="unit"):
     best = None
     for w in WIDTHS:
         for l in lengths(kit):
-            sigma = ratio_sigma(kit, kind, current, w, stack * l, inputs)
+            sigma = ratio_sigma(kit, kind, current, w, l, stack, inputs)
             if sigma <= target and (best is None or (w * l, w) < (best.area / stack, best.unit.w)):
                 best = MirrorUnit(Unit(kind, w, l, stack, name), gm_over_id(kit, kind, current, w, stack * l), sigma, w * l * stack)
     if best is None:
