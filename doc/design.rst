@@ -4,50 +4,59 @@ Design notes
 Mirror unit
 -----------
 
-The 1:20 mirrors of the channel are sized from the kits' threshold mismatch, not from their nominal currents. For a
-mirror of N input units to one output unit, each unit of gate area WL at transconductance efficiency gm/Id, the
-ratio spreads by
+The 1:20 mirrors of the channel are sized from the kits' threshold mismatch, not from their nominal currents. A
+unit is a stack of S devices of W/L in series. For a mirror of N input units to one output unit the ratio spreads by
 
 .. math::
 
-   \sigma = \frac{g_m}{I_D} \, \frac{A_{VT}}{\sqrt{WL}} \, \sqrt{1 + 1/N}
+   \sigma = \sqrt{\sum_{k=1}^{S} w_k^2} \; \frac{A_{VT}}{\sqrt{WL}} \; \sqrt{1 + 1/N}
 
-with A_VT the threshold mismatch of one device. gm/Id comes from an EKV model whose slope factor and specific current
-fit one ngspice point of each device (a diode-connected 5/20 device at 50 nA, tt, 27 C). ``fieldsense/sizing.py``
-picks the unit of least gate area that meets 0.4 %, under the 0.5 % budget of each mirror. Both kits share one
-topology, so the stack of ten devices is set by SG13G2, whose models end at 10 um.
+with A_VT the threshold mismatch of one device and w_k the relative change of the unit's current for a threshold
+shift of device k. In a saturated stack the drain-end device, with the least inversion charge, weighs four to five
+times the source-end one, so the unit matches like about eight of its twelve devices. The weights sum to the
+stack's gm/Id, and for a single device the formula is the usual gm/Id times A_VT over the root of the area.
 
-The figures below are hand figures from ``fieldsense/sizing.py`` for the 50 nA unit of ``mirror_1to20``, and cell
-areas from ``signoff run signoff/channel_<kit>.toml`` (drc, lvs and pex items), both at commit dedf25f.
+``fieldsense/sizing.py`` takes the weights from an EKV model whose slope factor and specific current fit one ngspice
+point of each device (a diode-connected 5/20 device at 50 nA, tt, 27 C), and picks the unit of least gate area that
+meets 0.4 %, under the 0.5 % budget of each mirror. Both kits share one topology, so the stack of twelve devices is
+set by SG13G2, whose models end at 10 um.
+
+The figures below are hand figures from ``fieldsense/sizing.py`` for the 50 nA unit of ``mirror_1to20``, the
+ngspice figures of ``tests/test_sizing.py::test_stack_weights_against_ngspice`` (1 mV gate offsets at tt, 27 C), and
+cell areas from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex``, all at commit 81e0f81.
 
 .. list-table::
    :header-rows: 1
 
-   * - kit
-     - A_VT (nhv)
-     - unit
-     - gm/Id
-     - ratio sigma
-     - mirror_1to20
-     - pair_cc
-     - ring_p
-   * - SKY130
+   * - figure
+     - SKY130
+     - SG13G2
+   * - A_VT of nhv
      - 8.2 mV um
-     - 10 x 1/11 um, cascode 1/2 um
-     - 4.7 /V
-     - 0.38 %
-     - 7,468 um2
-     - 408 um2
-     - 134 um2
-   * - SG13G2
      - 7.0 mV um
-     - 10 x 1/10 um, cascode 1/2 um
-     - 5.1 /V
-     - 0.36 %
-     - 9,212 um2
+   * - unit
+     - 12 x 1/12 um, cascode 1/2 um
+     - 12 x 1/10 um, cascode 1/2 um
+   * - weight of the source-end device, hand and ngspice
+     - 0.195 and 0.204 %/mV
+     - 0.222 and 0.266 %/mV
+   * - weight of the drain-end device, hand and ngspice
+     - 1.10 and 0.98 %/mV
+     - 1.19 and 1.11 %/mV
+   * - gm/Id of the stack, hand and ngspice
+     - 4.52 and 4.49 /V
+     - 5.09 and 5.29 /V
+   * - ratio sigma, hand
+     - 0.38 %
+     - 0.39 %
+   * - mirror_1to20 area
+     - 9,571 um2
+     - 10,893 um2
+   * - pair_cc area
+     - 408 um2
      - 588 um2
+   * - ring_p area
+     - 134 um2
      - 127 um2
 
-``tests/test_sizing.py`` compares the EKV model with ngspice at the fitting point, within 15 %, for both devices of
-both kits. It has not been compared at the long series stacks of the table, and the Monte Carlo of the extracted
-mirror is not run yet, so the sigmas above are hand figures only.
+The Monte Carlo of the extracted mirror is not run yet, so the sigmas above are hand figures only.

@@ -97,20 +97,70 @@ holds the case until then.
      - The startup bench sets Vc = 3.3 V while VDD is 0 V. The p-diffusions of the transmission gates on Vc then
        conduct into their n-well and leave Cp near 0.6 V, below Vr, so the start from VDD never takes the fast
        discharge. A dead fast-discharge path would still pass, although Ims alone needs 2.25 ms from 3.3 V.
-     - The startup bench holds VC at VDD through a bench switch during the supply ramp, opens it after the ramp
-       with RESET still low, and checks that Vc starts at VDD.
+     - The startup bench holds VC at the ramping VDD node (not at a fixed 3.3 V source, which would forward-bias the
+       same junctions) through a bench switch during the supply ramp, opens it after the ramp with RESET still low,
+       and checks that Vc starts at VDD. RESET low starts the reset sequence as a level, not on an edge.
      - ``channel_sky130:spec:startup*``
    * - 2
      - A RESET made by dividing SW by four rises with an SW rise, which Q1 misses. The charge then runs one SW
        period late, RESET falls 500 us after it ends, and every input above 0.9 V reads the same 500 us pulse.
      - The port table and the datasheet state that RESET rises while SW is low, at least 0.25 ms before an SW
        rise, and stays high for at least 1.25 ms after the SW fall that ends the charge. These are the timings that
-       the benches use, so they are the ones signed off.
+       the benches use, so they are the ones signed off. RESET also stays low long enough for the reset sequence
+       (finding C3 below).
      - ``unbuilt:view:datasheet``
    * - 3
      - The shortest bench of the channel is the comparator bench, which forces Vc and exercises neither the V-I
        converter nor the CDM. At ss, -40 C and 2.7 V with low passives, Vc peaks near 1.9 V, the least headroom of
        the allowed range, and no locked corner has that crossing.
-     - At each crossing, the transfer bench runs at 0.5, 0.8 and 1.1 V at least and is held to the slope and INL
-       limits, besides the comparator bench.
+     - At each crossing, the transfer bench runs at the seven CI points from 0.5 to 1.1 V (finding C4 below) and is
+       held to the slope and INL limits, besides the comparator bench.
      - ``unbuilt:study:crossings``
+
+Review of the changes
+---------------------
+
+The rules above and the stacked mirror unit were reviewed as a change of the plan, working cases with ngspice at
+the worst corners. The four findings that could be shown are listed here. Their figures come from the review's own
+ngspice decks, which the repository does not keep. C2 concerns a built part and is fixed.
+The others bind parts not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - C1
+     - Vc rests on Cp for about 2.2 ms between the end of the reset sequence and the charge. A reset-current
+       switch whose far side sits at a rail leaks 0.3 to 0.4 nA at ff, 125 C, 3.6 V, which moves Tpw(0.8 V) by
+       3.1 to 3.3 % FS in the temperature sweep of ff_cold against 2.0 % FS, and by 4.6 % FS at the ff, 125 C,
+       high-passives crossing. The leakage barely depends on Vc, so slope and INL at the crossing do not show it.
+     - The fast-discharge and precharge currents are steered to the dummy node, as Icp and Ims are, so that no
+       switch on Vc faces a rail. At the ff, 125 C, high-passives crossing, Tpw(0.8 V) is compared with 27 C at the
+       same process and passives and held to the temp_shift limit.
+     - Not built yet: ``channel_sky130:spec:temp_shift*`` and ``unbuilt:study:crossings``.
+   * - C2
+     - The hand sigma of the stacked unit treated all ten devices alike and used an interpolated gm/Id. The
+       drain-end device weighs about four times the source-end one, so the unit matched like eight devices, and a
+       400-sample Monte Carlo gave 0.47 % (SKY130) and 0.48 % (SG13G2) against 0.38 % and 0.36 % by hand.
+     - ``fieldsense/sizing.py`` now weights each device of a stack by the EKV model's sensitivity to its
+       threshold, with the model's exact forward current, and the unit was resized to twelve devices.
+     - ``tests/test_sizing.py`` (``test_stack_weights_against_ngspice``) compares the weights of the source-end
+       and drain-end devices and of the whole stack with ngspice at tt. ``doc/design.rst`` gives the new figures.
+   * - C3
+     - No port rule bounds the RESET low time. From Vc = VDD at ss, 3.6 V and high passives, the fast discharge
+       alone takes about 162 us.
+     - The datasheet states RESET low of at least 0.2 ms, and the startup bench reports that Vc reached the
+       falling trip before RESET rose.
+     - Not built yet: ``unbuilt:view:datasheet`` and ``channel_sky130:spec:startup*``.
+   * - C4
+     - With three points at a crossing, an error at 1.1 V alone reads as a third of itself in the INL, against
+       15/28 with the seven CI points.
+     - The crossings run the seven CI points.
+     - Not built yet: ``unbuilt:study:crossings``.
+
+The same review found no fault in the bench switch's own charge and leakage, in the window for the longest pulse,
+or in the headroom, gate voltage and input-node pole of the mirror unit at ss, -40 C, 2.7 V.
