@@ -49,8 +49,9 @@ First review
      - serious
      - Units are sized from the kits' mismatch constants, as long narrow series stacks.
      - In part. ``fieldsense/sizing.py`` sizes the unit of ``mirror_1to20`` from the kit's threshold mismatch and
-       an EKV model, and ``tests/test_sizing.py`` compares that model's gm/Id with ngspice at one point of each
-       device. The Monte Carlo of the extracted mirror is not built yet (the characterisation of the library).
+       an EKV model, and ``tests/test_sizing.py`` compares that model with ngspice at one point of each device and
+       on the stacked unit (finding C2 below). The Monte Carlo of the extracted mirror is not built yet (the
+       characterisation of the library).
    * - R6
      - res_xhigh_po_0p35 gives 1.1 % on R2/R1 against 0.2 %.
      - serious
