@@ -7,8 +7,8 @@ from .primitives import Unit
 MIRROR_CURRENT = 50e-9     # A in each unit
 MIRROR_INPUTS = 20
 # Both kits share one topology, so the stack is set by SG13G2, whose models end at 10 um:
-# ten devices need 4 um of width there, twelve reach the target at 1 um.
-MIRROR_STACK = 12          # devices in series in each unit
+# ten devices need 4 um of width there, twelve 1.5 um, and fourteen reach the target at 1 um.
+MIRROR_STACK = 14          # devices in series in each unit
 MIRROR_TARGET = 0.004      # ratio sigma sized to, under the 0.5 % budget of each 1:20 mirror
 CASCODE_L = 2.0
 

@@ -78,7 +78,7 @@ def test_stack_weights_against_ngspice(kit, tmp_path):
 
 
 def test_least_area_that_meets_the_target(kit):
-    stack = 12
+    stack = 14
     chosen = sizing.mirror_unit(kit, "nhv", 50e-9, 20, 0.004, stack)
     assert chosen.sigma <= 0.004
     for w in sizing.WIDTHS:
@@ -89,8 +89,8 @@ def test_least_area_that_meets_the_target(kit):
 
 @pytest.mark.parametrize("scale, same", [(1.0001, True), (0.9999, False)])
 def test_target_just_either_side_of_a_unit(kit, scale, same):
-    chosen = sizing.mirror_unit(kit, "nhv", 50e-9, 20, 0.004, 12)
-    again = sizing.mirror_unit(kit, "nhv", 50e-9, 20, chosen.sigma * scale, 12)
+    chosen = sizing.mirror_unit(kit, "nhv", 50e-9, 20, 0.004, 14)
+    again = sizing.mirror_unit(kit, "nhv", 50e-9, 20, chosen.sigma * scale, 14)
     assert (again.unit == chosen.unit) == same
     assert again.sigma <= chosen.sigma * scale
 

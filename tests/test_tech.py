@@ -1,6 +1,7 @@
 import pytest
 
 from fieldsense import tech
+from fieldsense.tech import common
 
 
 def test_every_kit_loads():
@@ -18,3 +19,12 @@ def test_kits_offer_the_same_interface():
     names = [set(name for name in dir(tech.load(kit)) if name.isupper() or not name.startswith("_")) for kit in tech.KITS]
     for required in ("DEVICES", "AVT", "LAYERS", "RING_CHECK", "TAP_REACH", "VIAS", "METALS", "generate_devices", "write_layout", "tap_bar"):
         assert all(required in kit for kit in names), required
+
+
+@pytest.mark.parametrize("name", sorted(tech.KITS))
+def test_sizes_outside_the_models_fail(name):
+    kit = tech.load(name)
+    common.check_range(kit, "nhv", kit.W_MIN, kit.L_MAX)
+    for w, l in ((kit.W_MIN - 0.01, 1.0), (1.0, kit.L_MAX + 0.01)):
+        with pytest.raises(ValueError, match="outside"):
+            common.check_range(kit, "nhv", w, l)

@@ -8,18 +8,17 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import abstract, klayout_export
-from .common import Mos, size_name
+from .common import Mos, check_range, size_name
 
 NAME = "sg13g2"
-SIGNOFF_KIT = "ihp-sg13g2"
 LIBNAME = "fs"
 GRID = 5                      # nm
 PLACEMENT_PITCH = 5           # nm
 
 # SPICE
 DEVICES = {
-    "nhv": Mos("sg13_hv_nmos", "n", "nmosHV"),
-    "phv": Mos("sg13_hv_pmos", "p", "pmosHV"),
+    "nhv": Mos("sg13_hv_nmos", "nmosHV"),
+    "phv": Mos("sg13_hv_pmos", "pmosHV"),
 }
 SIZE_SUFFIX = "u"             # the kit's subcircuits take metres, so 1 um is written 1u
 L_MAX = 10.0                  # valid range of the hv PSP models, um
@@ -47,14 +46,15 @@ def spice_models(corner="tt"):
 
 
 # MATCHING AND HAND MODEL
-# Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib. The EKV constants fit
-# one operating point of a diode-connected 5/20 device at 50 nA, tt, 27 C in ngspice: the slope
-# factor is 1 + gmb/gm there, and the specific current then gives the simulated gm/Id, which is
-# 17.6 /V (gmb/gm 0.336) for nhv and 12.7 /V (gmb/gm 0.494) for phv. Two 5/10 devices in series,
-# inside the models' length range, sit within 3 mV of the same gate voltage.
+# Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib. The slope factor and the
+# specific current per square make the EKV model of fieldsense/sizing.py give two gm/Id points of
+# ngspice at 50 nA, tt, 27 C: a diode-connected 5/20 device (17.6 /V for nhv, 12.7 /V for phv) and,
+# for nhv, a stack of twelve 1/10 devices like the mirror unit's (5.29 /V). The phv slope factor is
+# 1 + gmb/gm at the first point. The 5/20 point lies past the models' 10 um, but two 5/10 devices in
+# series sit within 3 mV of the same gate voltage.
 AVT = {"nhv": 7.0e-3, "phv": 4.5e-3}
-SLOPE_FACTOR = {"nhv": 1.34, "phv": 1.49}
-SPECIFIC_CURRENT = {"nhv": 188e-9, "phv": 95e-9}
+SLOPE_FACTOR = {"nhv": 1.43, "phv": 1.49}
+SPECIFIC_CURRENT = {"nhv": 231e-9, "phv": 74e-9}
 
 # GDS LAYERS
 LAYERS = {
@@ -73,7 +73,6 @@ TERMINAL_LAYER = "Metal1"
 # DRAWING (layer names of LAYERS, sizes in nm)
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 WIRE = {"Metal1": 200, "Metal2": 240, "Metal3": 240, "Metal4": 240, "Metal5": 240}
-SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210, "Metal5": 210}
 # Half sizes: the cut, then each metal with at least 50 nm of endcap all round. The upper pads are
 # 0.38 um square, so that a via that ends a single wire alone still meets the 0.144 um2 area of Metal2 up.
 VIAS = {
@@ -206,8 +205,7 @@ def generate_devices(requests, folder):
     requests = sorted(set(requests))
     jobs = []
     for kind, w, l in requests:
-        if w < W_MIN or l > L_MAX:
-            raise ValueError(f"{kind} {w}/{l} lies outside the models' range (w from {W_MIN}, l up to {L_MAX} um)")
+        check_range(sys.modules[__name__], kind, w, l)
         jobs.append((device_cell(kind, w, l), DEVICES[kind].generator, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}))
 
     # Every PCell variant is named after its PCell, so two device files would merge on reading: flatten each.

@@ -5,55 +5,55 @@ import sys
 from pathlib import Path
 
 from .. import abstract, magic
-from .common import Mos, size_name
+from .common import Mos, check_range, size_name
 
 NAME = "sky130"
-SIGNOFF_KIT = "sky130"
 LIBNAME = "fs"
 GRID = 5                      # nm
 PLACEMENT_PITCH = 5           # nm
 
 # SPICE
 DEVICES = {
-    "nhv": Mos("sky130_fd_pr__nfet_g5v0d10v5", "n", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
-    "phv": Mos("sky130_fd_pr__pfet_g5v0d10v5", "p", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
+    "nhv": Mos("sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
+    "phv": Mos("sky130_fd_pr__pfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
 }
 SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
 L_MAX = 20.0                  # longest device of the model bins, um
 W_MIN = 0.42
 
 
-def spice_models(corner="tt"):
-    """The ngspice lines that load the kit's device models at a process corner."""
+def _root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
-    return [f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {corner}"]
+    return Path(root) / "sky130A" / "libs.tech"
+
+
+def spice_models(corner="tt"):
+    """The ngspice lines that load the kit's device models at a process corner."""
+    return [f".lib {_root()}/combined/sky130.lib.spice {corner}"]
 
 
 # MATCHING AND HAND MODEL
-# Threshold mismatch per device (V um) from the statistical models. The EKV slope factor
-# and specific current per square fit gm/Id of a diode-connected 5/20 device at 50 nA,
-# tt, 27 C: 17.2 /V for nhv and 14.4 /V for phv in ngspice.
+# Threshold mismatch per device (V um) from the statistical models. The slope factor and the
+# specific current per square make the EKV model of fieldsense/sizing.py give two gm/Id points of
+# ngspice at 50 nA, tt, 27 C: a diode-connected 5/20 device (17.2 /V for nhv, 14.4 /V for phv) and,
+# for nhv, a stack of twelve 1/11 devices like the mirror unit's (4.67 /V).
 AVT = {"nhv": 8.2e-3, "phv": 12.0e-3}
-SLOPE_FACTOR = {"nhv": 1.35, "phv": 1.35}
-SPECIFIC_CURRENT = {"nhv": 180e-9, "phv": 102e-9}
+SLOPE_FACTOR = {"nhv": 1.41, "phv": 1.35}
+SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
 
 # GDS LAYERS
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "nwell": (64, 20), "hvi": (75, 20),
-}
-RING_CHECK = {"tap": (65, 44), "diff": (65, 20), "poly": (66, 20), "cuts": [(66, 44), (67, 44)], "strap": (68, 20),
-              "labels": [(68, 5), (68, 16)]}
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+          "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16)}
+RING_CHECK = {"tap": LAYERS["tap"], "diff": LAYERS["diff"], "poly": LAYERS["poly"], "cuts": [LAYERS["licon"], LAYERS["mcon"]],
+              "strap": LAYERS["met1"], "labels": [LAYERS["met1.label"], LAYERS["met1.pin"]]}
 TERMINAL_CHAIN = [("licon", "li"), ("mcon", "met1")]
 TERMINAL_LAYER = "metal1"
 
 # DRAWING (Magic paint types, sizes in nm)
 METALS = ["metal1", "metal2", "metal3"]
 WIRE = {"metal1": 230, "metal2": 300, "metal3": 400}
-SPACE = {"metal1": 140, "metal2": 140, "metal3": 300}
 VIAS = {
     ("metal1", "metal2"): [("via1", 130), ("metal1", 160), ("metal2", 160)],
     ("metal2", "metal3"): [("via2", 140), ("metal2", 200), ("metal3", 200)],
@@ -82,10 +82,7 @@ def tap_bar(canvas, box, kind):
 # DEVICES
 
 def _magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise magic.MagicError("PDK_ROOT is not set")
-    return Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    return _root() / "magic" / "sky130A.magicrc"
 
 
 DEVICE_PROC = """
@@ -114,6 +111,7 @@ def generate_devices(requests, folder):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [DEVICE_PROC]
     for kind, w, l in sorted(set(requests)):
+        check_range(sys.modules[__name__], kind, w, l)
         device = DEVICES[kind]
         lines.append(f"fs_device {device_cell(kind, w, l)} {device.generator} w {w:g} l {l:g} nf 1 "
                      "guard 0 topc 1 botc 0 full_metal 1")
