@@ -148,7 +148,8 @@ The others bind parts not built yet.
        drain-end device weighs about four times the source-end one, so the unit matched like eight devices, and a
        400-sample Monte Carlo gave 0.47 % (SKY130) and 0.48 % (SG13G2) against 0.38 % and 0.36 % by hand.
      - ``fieldsense/sizing.py`` now weights each device of a stack by the EKV model's sensitivity to its
-       threshold, with the model's exact forward current, and the unit was resized to twelve devices.
+       threshold, with the model's exact forward current fitted to a long stack as well as a short device, and the
+       unit was resized to fourteen devices.
      - ``tests/test_sizing.py`` (``test_stack_weights_against_ngspice``) compares the weights of the source-end
        and drain-end devices and of the whole stack with ngspice at tt. ``doc/design.rst`` gives the new figures.
    * - C3
