@@ -28,7 +28,9 @@ unit: build
 # Stands in for signoff's lvs of ring_p, which has no device to match.
 RINGS := ring_p:VSS pair_cc:VDD mirror_1to20:VSS
 check-rings: $(VENV)/installed
-	@for kit in $(KITS); do for entry in $(RINGS); do 	  $(PY) -m fieldsense.checks.rings --kit $$kit --net $${entry#*:} build/$$kit/gds/$${entry%%:*}.gds $${entry%%:*}; 	done; done
+	@for kit in $(KITS); do for entry in $(RINGS); do \
+	  $(PY) -m fieldsense.checks.rings --kit $$kit --net $${entry#*:} build/$$kit/gds/$${entry%%:*}.gds $${entry%%:*}; \
+	done; done
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN leaves rows of signoff/pending, FAIL and ERROR stop here.
 signoff: build
