@@ -25,12 +25,14 @@ netlists: $(VENV)/installed
 unit: build
 	$(PY) -m pytest -q
 
-# Stands in for signoff's lvs of ring_p, which has no device to match.
-RINGS := ring_p:VSS pair_cc:VDD mirror_1to20:VSS
-check-rings: $(VENV)/installed
-	@for kit in $(KITS); do for entry in $(RINGS); do \
-	  $(PY) -m fieldsense.checks.rings --kit $$kit --net $${entry#*:} build/$$kit/gds/$${entry%%:*}.gds $${entry%%:*}; \
-	done; done
+# Each ring is checked on the GDS that this run has just built.
+check-rings: build
+	@for kit in $(KITS); do \
+	  $(PY) -m fieldsense.cells --rings | while read -r cell net type gates; do \
+	    $(PY) -m fieldsense.checks.rings --kit $$kit --net $$net --type $$type --gates $$gates \
+	      build/$$kit/gds/$$cell.gds $$cell </dev/null; \
+	  done; \
+	done
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN leaves rows of signoff/pending, FAIL and ERROR stop here.
 signoff: build

@@ -1,7 +1,14 @@
 """Test cells of the primitive library, each signed off alone."""
 
-from . import primitives, sizing
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+from . import primitives, sizing, topology
 from .primitives import Unit
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # MIRROR_1TO20: the Ims sink of the channel, 20 input units to one output unit
 MIRROR_CURRENT = 50e-9     # A in each unit
@@ -15,7 +22,23 @@ CASCODE_L = 2.0
 # PAIR_CC: the comparator's input pair
 PAIR_W, PAIR_L = 4.0, 1.0
 
+# RING_P: one device in a substrate ring, so that LVS has something to match
 RING_INNER = (0, 0, 10000, 10000)
+RING_DEVICE_W, RING_DEVICE_L = 2.0, 1.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Entry:
+    title: str
+    ring: tuple          # (net, tap type) of the guard ring around every gate
+    signed_off: bool = True
+
+
+CELLS = {
+    "mirror_1to20": Entry("1:20 NMOS cascode mirror, the Ims sink of the channel", ("VSS", "p")),
+    "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n")),
+    "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p")),
+}
 
 
 def units(kit):
@@ -24,6 +47,7 @@ def units(kit):
         "mirror": mirror,
         "cascode": Unit("nhv", mirror.w, CASCODE_L, 1, "cascode"),
         "pair": Unit("phv", PAIR_W, PAIR_L, 1, "pair"),
+        "ring": Unit("nhv", RING_DEVICE_W, RING_DEVICE_L, 1, "ring"),
     }
 
 
@@ -36,9 +60,33 @@ def build(kit, abstracts):
     return [
         primitives.current_mirror(kit, abstracts, "mirror_1to20", unit["mirror"], (MIRROR_INPUTS, 1), unit["cascode"], dummies=1),
         primitives.cc_pair(kit, abstracts, "pair_cc", unit["pair"]),
-        primitives.ring_cell(kit, "ring_p", RING_INNER, "p"),
+        primitives.ring_cell(kit, abstracts, "ring_p", RING_INNER, unit["ring"]),
     ]
 
 
 def sizes(kit):
     return {size.symbol: size.value for unit in units(kit).values() for size in unit.sizes.values()}
+
+
+def gate_count(name, folder=ROOT / "netlists"):
+    """MOS devices of a cell, from its committed kit-neutral netlist."""
+    circuit = topology.parse((Path(folder) / f"{name}.sp").read_text())
+    return sum(1 for device in circuit.flat() if device[1] in ("nhv", "phv"))
+
+
+def rings():
+    """(cell, net, tap type, gates) of every cell that has a guard ring."""
+    return [(name, *entry.ring, gate_count(name)) for name, entry in CELLS.items() if entry.ring]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lists the test cells.")
+    parser.add_argument("--rings", action="store_true", help="print cell, ring net, tap type and gate count a line")
+    args = parser.parse_args(argv)
+    for row in rings() if args.rings else [(name,) for name in CELLS]:
+        print(" ".join(str(word) for word in row))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

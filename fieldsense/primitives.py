@@ -1,5 +1,3 @@
-"""Primitives of the library: current mirror, common-centroid pair and guard ring, the same in every kit."""
-
 import dataclasses
 import math
 
@@ -345,14 +343,39 @@ def cc_pair(kit, abstracts, name, unit):
     return Cell(name, circuit, canvas, facts)
 
 
-# BARE RING
+# RING TEST CELL
 
-def ring_cell(kit, name, inner, kind):
-    """A guard ring alone: its tap is the only net."""
-    rail = "VSS" if kind == "p" else "VDD"
+def ring_circuit(name, unit):
+    rail, _ = _rail(unit.kind)
     circuit = Circuit(name)
-    circuit.add(Subckt(name, (rail,)))
+    top = circuit.add(Subckt(name, ("D", "G", rail)))
+    top.add("m", ("D", "G", rail, rail), unit.kind, **unit.sizes)
+    return circuit
+
+
+def ring_cell(kit, abstracts, name, inner, unit):
+    """One device in the middle of a guard ring, its source and body on the ring's net, drain and gate at ports D and G."""
+    if unit.stack != 1:
+        raise LayoutError(f"{name}: the ring's device is single")
+    rail, tap = _rail(unit.kind)
+    circuit = ring_circuit(name, unit)
     canvas = Canvas(kit, name)
-    outer = guard_ring(canvas, inner, kind)
+    device = abstracts[unit.device]
+    if device.width > inner[2] - inner[0] - 2 * kit.RING_SPACE or device.height > inner[3] - inner[1] - 2 * kit.RING_SPACE:
+        raise LayoutError(f"{name}: {unit.w}/{unit.l} does not fit inside {inner}")
+    x = ((inner[0] + inner[2]) // 2 - (device.bbox[0] + device.bbox[2]) // 2) // kit.PLACEMENT_PITCH * kit.PLACEMENT_PITCH
+    y = ((inner[1] + inner[3]) // 2 - (device.bbox[1] + device.bbox[3]) // 2) // kit.PLACEMENT_PITCH * kit.PLACEMENT_PITCH
+    instance = canvas.place(device, "m0", x, y)
+
+    # SOURCE TO RING
+    outer = guard_ring(canvas, inner, tap)
+    ring_x = inner[0] - kit.TAP_WIDTH // 2 // 5 * 5
+    sx, sy = _centre(_pin(instance, "s"))
+    grid = canvas.grid(kit.METALS[1], kit.TERMINAL_LAYER, {sx, ring_x}, {sy})
+    canvas.route(grid, [(sx, sy), (ring_x, sy)], [False, False])
+
+    # PORTS
+    canvas.pin("D", kit.TERMINAL_LAYER, _pin(instance, "d"))
+    canvas.pin("G", kit.TERMINAL_LAYER, _pin(instance, "g"))
     canvas.pin(rail, kit.TERMINAL_LAYER, (outer[0], outer[1], outer[0] + kit.TAP_WIDTH, outer[3]))
-    return Cell(name, circuit, canvas, {"outline": outer})
+    return Cell(name, circuit, canvas, {"outline": outer, "devices": 1})
