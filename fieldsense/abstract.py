@@ -35,7 +35,7 @@ def _box(region):
     return (box.left, box.bottom, box.right, box.top)
 
 
-def _load(path, cell):
+def load_cell(path, cell):
     path = Path(path)
     if not path.is_file():
         raise AbstractError(f"generator output {path} is missing")
@@ -72,7 +72,7 @@ def _climb(kit, layout, top, start):
 
 def read_mos(kit, path, cell):
     """A MOS device: terminals s (left diffusion), d (right diffusion) and g (gate contact)."""
-    layout, top = _load(path, cell)
+    layout, top = load_cell(path, cell)
     diffusion = _region(layout, top, kit.LAYERS["diff"])
     poly = _region(layout, top, kit.LAYERS["poly"])
     if diffusion.count() != 1:

@@ -1,6 +1,21 @@
-"""Device descriptions shared by the kit modules."""
-
 import dataclasses
+import os
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root(name):
+    """The libs.tech folder of the kit name under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    folder = Path(root) / name / "libs.tech"
+    if not folder.is_dir():
+        raise KitError(f"PDK_ROOT ({root}) holds no {name}/libs.tech")
+    return folder
 
 
 @dataclasses.dataclass(frozen=True)

@@ -1,14 +1,13 @@
 """IHP SG13G2: layers, grids, devices and the KLayout back end."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import abstract, klayout_export
-from .common import Mos, check_range, size_name
+from .common import Mos, check_range, kit_root, size_name
 
 NAME = "sg13g2"
 LIBNAME = "fs"
@@ -29,10 +28,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
 
 def _root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2" / "libs.tech"
+    return kit_root("ihp-sg13g2")
 
 
 def spice_models(corner="tt"):
@@ -162,9 +158,7 @@ def _merged(layout, cell, name):
 
 def _wrap(path, name, target):
     """Read the PCell's device, make its ends symmetric, add a gate contact above the diffusion and write target."""
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell(name)
+    layout, cell = abstract.load_cell(path, name)
     diffusion = _merged(layout, cell, "Activ").bbox()
     gate = (_merged(layout, cell, "GatPoly") & _merged(layout, cell, "Activ")).bbox()
     if gate.width() < CONT + 2 * CONT_IN_POLY:

@@ -1,11 +1,10 @@
 """SkyWater SKY130: layers, grids, devices and the Magic back end."""
 
-import os
 import sys
 from pathlib import Path
 
 from .. import abstract, magic
-from .common import Mos, check_range, size_name
+from .common import Mos, check_range, kit_root, size_name
 
 NAME = "sky130"
 LIBNAME = "fs"
@@ -23,10 +22,7 @@ W_MIN = 0.42
 
 
 def _root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(root) / "sky130A" / "libs.tech"
+    return kit_root("sky130A")
 
 
 def spice_models(corner="tt"):
