@@ -30,8 +30,18 @@ def test_bad_counts_fail():
             primitives.interdigitate(counts)
 
 
+def subcircuits(text):
+    """Element lines of each subcircuit of a kit netlist, split into words."""
+    bodies = {}
+    for block in text.split(".subckt ")[1:]:
+        lines = block.split(".ends")[0].splitlines()
+        bodies[lines[0].split()[0]] = [line.split() for line in lines[1:] if line.startswith("x")]
+    return bodies
+
+
 def test_built_mirror_agrees_with_its_arguments(kit):
     unit = cells.units(kit)["mirror"]
+    order = primitives.mirror_rows((cells.MIRROR_INPUTS, 1), 1)
     rows = cells.MIRROR_INPUTS + 1 + 2
 
     # LAYOUT
@@ -47,6 +57,11 @@ def test_built_mirror_agrees_with_its_arguments(kit):
     assert sum(1 for gate in gates if round(gate.bbox().width() / 1000, 3) == cells.CASCODE_L) == rows
     assert len({gate.bbox().bottom for gate in gates}) == rows
 
+    # gates of each row, rows from the bottom
+    bottoms = sorted({gate.bbox().bottom for gate in gates})
+    row_gates = [sum(1 for gate in gates if gate.bbox().bottom == bottom) for bottom in bottoms]
+    assert [row_gates[k] for k, label in enumerate(order) if label == "d"] == [unit.stack + 1] * 2
+
     # NETLIST
     text = built(kit, "netlists", "mirror_1to20.spice").read_text()
     top_lines = text.split(".subckt mirror_1to20 ")[1].splitlines()
@@ -56,8 +71,18 @@ def test_built_mirror_agrees_with_its_arguments(kit):
     assert sum(1 for words in units if words[-1] == "mirror_1to20_dummy") == 2
     body = text.split(".subckt mirror_1to20_unit")[1].split(".ends")[0]
     assert len(re.findall(r"^x", body, re.MULTILINE)) == unit.stack + 1
+    bodies = subcircuits(text)
+    assert len(bodies["mirror_1to20_dummy"]) == unit.stack + 1
+
+    # ROWS AGAINST INSTANCES
+    # Element k of the top cell is held against row k from the bottom, the order mirror_circuit writes them in.
+    instances = bodies["mirror_1to20"]
+    labels = ["d" if words[-1] == "mirror_1to20_dummy" else {"IN": "a", "OUT": "b"}[words[1]] for words in instances]
+    assert labels == order
+    assert row_gates == [len(bodies[words[-1]]) for words in instances]
 
     # FACTS
     facts = json.loads(built(kit, "facts", "mirror_1to20.json").read_text())
     assert (facts["input_units"], facts["output_units"], facts["dummies"], facts["stack"]) == (cells.MIRROR_INPUTS, 1, 2, unit.stack)
     assert facts["rows"][0] == facts["rows"][-1] == "d" and facts["rows"][len(facts["rows"]) // 2] == "b"
+    assert facts["rows"] == order
