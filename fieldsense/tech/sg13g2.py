@@ -65,8 +65,10 @@ LAYERS = {
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "Metal5.text": (67, 25),
 }
 LAYERS["diff"], LAYERS["poly"] = LAYERS["Activ"], LAYERS["GatPoly"]   # the roles abstract.read_mos looks up
+# The kit draws no n implant: n+ is Activ wherever pSD is not.
 RING_CHECK = {"tap": LAYERS["Activ"], "diff": LAYERS["Activ"], "poly": LAYERS["GatPoly"], "cuts": [LAYERS["Cont"]],
-              "strap": LAYERS["Metal1"], "labels": [LAYERS["Metal1.text"], LAYERS["Metal1.pin"]]}
+              "straps": [(LAYERS["Metal1"], 100)], "labels": [LAYERS["Metal1.text"], LAYERS["Metal1.pin"]],
+              "implant": {"p": LAYERS["pSD"], "n": None}, "nwell": LAYERS["NWell"]}
 TERMINAL_CHAIN = [("Cont", "Metal1")]
 TERMINAL_LAYER = "Metal1"
 

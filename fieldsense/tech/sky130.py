@@ -45,9 +45,12 @@ SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
 
 # GDS LAYERS
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-          "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16)}
+          "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16), "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20)}
+# Straps from the tap up, each with the margin (nm) at the ring's edges that it may leave bare. The li of
+# tap_bar is 370 nm wide on the 600 nm tap, so its margin is the 115 nm inset itself.
 RING_CHECK = {"tap": LAYERS["tap"], "diff": LAYERS["diff"], "poly": LAYERS["poly"], "cuts": [LAYERS["licon"], LAYERS["mcon"]],
-              "strap": LAYERS["met1"], "labels": [LAYERS["met1.label"], LAYERS["met1.pin"]]}
+              "straps": [(LAYERS["li"], 115), (LAYERS["met1"], 100)], "labels": [LAYERS["met1.label"], LAYERS["met1.pin"]],
+              "implant": {"p": LAYERS["psdm"], "n": LAYERS["nsdm"]}, "nwell": LAYERS["nwell"]}
 TERMINAL_CHAIN = [("licon", "li"), ("mcon", "met1")]
 TERMINAL_LAYER = "metal1"
 
