@@ -40,9 +40,37 @@ tracks above them. The dummies are tied to the ring through metal 1 columns at t
 
 ``guard_ring`` draws a closed tap ring, strapped on metal 1 and contacted along each side. On SG13G2 the contacts
 stop 0.6 um short of each bar end, so that crossing bars never crowd their contacts, and the ring corners carry
-none. Dummies are covered
-by metal 1 so that all their terminals sit on the rail, and signoff's LVS drops them as shorted dummies, in the
-schematic as well.
+none. Dummies are covered by metal 1 so that all their terminals sit on the rail, and signoff's LVS drops them as
+shorted dummies, in the schematic as well.
+
+``ring_cell`` is the ring's own test cell (``ring_p``). It holds one 2/1 um NMOS device in the middle of a substrate
+ring, with its source routed on metal 1 to the ring and its drain and gate labelled as the ports D and G. The body
+is the substrate, so the ring's net VSS is also the device's source and body, and LVS has a device to match. A ring
+with no device inside cannot be matched by signoff's LVS at all.
+
+Guard-ring check
+----------------
+
+signoff cannot tell a cell with its guard ring from one without, so ``fieldsense/checks/rings.py`` checks every
+ring of the test cells after each build (``make check-rings``). The ring's net, its tap type and the number of gates
+come from the cell table in ``fieldsense/cells.py`` and the cell's committed netlist, not from the layout. A cell
+passes when all of the following hold:
+
+- a closed tap ring exists, and every gate (diffusion under poly) lies wholly inside one;
+- the layout holds exactly the expected number of gates;
+- a p ring lies wholly in the p implant and touches neither the n implant nor the n-well, and an n ring lies wholly
+  in its n-well (and in the n implant on SKY130, since SG13G2 draws none) and touches no p implant;
+- no stretch of the ring lies farther than 1.5 um from a contact, on each cut layer of the tap's contact stack;
+- each strap layer covers the ring but a margin at its edges (SKY130 li 115 nm, met1 100 nm; SG13G2 Metal1 100 nm);
+- the metal strap carries a label of the ring's net and no label of another net.
+
+A layer that the check needs and that the layout lacks stops the check with ``RINGS ERROR``, so a layer moved to
+another datatype never reads as empty. Layers that must not touch the ring (the other implant, a p ring's well) may
+be absent. The drawn cases in ``tests/test_rings.py`` hold one failing layout of each kind for both kits.
+
+On SG13G2 the tap and the device diffusion are both Activ, so a gate drawn across the ring's inner edge merges
+into the ring. The check still fails it, as an open strap and a gate that is not wholly inside, but such a case
+cannot tell "not inside" from "outside". The SKY130 case can.
 
 Cells not placed by laygo2
 --------------------------

@@ -18,6 +18,9 @@ last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everythi
 `signoff/pending`; `make test` accepts it and stops on `FAIL` or `ERROR`. CI runs `.ci/run`, which installs what it
 uses, calls `make test` and prints `signoff/pending`.
 
+An unset `PDK_ROOT`, a missing layout tool or a generator output that cannot be read stops the build with one
+`error:` line that names the cause.
+
 laygo2 0.6.9 declares no dependencies but imports numpy, PyYAML and matplotlib at start, so pyproject.toml installs
 them beside it.
 
