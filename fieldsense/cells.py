@@ -31,7 +31,6 @@ RING_DEVICE_W, RING_DEVICE_L = 2.0, 1.0
 class Entry:
     title: str
     ring: tuple          # (net, tap type) of the guard ring around every gate
-    signed_off: bool = True
 
 
 CELLS = {
