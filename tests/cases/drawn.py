@@ -1,5 +1,3 @@
-"""Small SKY130 and SG13G2 layouts drawn with klayout.db for the tests of the abstract reader and the ring check."""
-
 import klayout.db as db
 
 LAYERS = {
