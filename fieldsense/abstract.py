@@ -35,15 +35,16 @@ def _box(region):
     return (box.left, box.bottom, box.right, box.top)
 
 
-def load_cell(path, cell):
+def load_cell(path, cell, what="generator output"):
+    """The layout in path, in nm, and its cell named cell; what names the file in the messages."""
     path = Path(path)
     if not path.is_file():
-        raise AbstractError(f"generator output {path} is missing")
+        raise AbstractError(f"{what} {path} is missing")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise AbstractError(f"generator output {path} cannot be read: {error}") from None
+        raise AbstractError(f"{what} {path} cannot be read: {error}") from None
     if layout.dbu != 0.001:
         raise AbstractError(f"{path}: database unit {layout.dbu} um, expected 0.001")
     top = layout.cell(cell)

@@ -378,4 +378,4 @@ def ring_cell(kit, abstracts, name, inner, unit):
     canvas.pin("D", kit.TERMINAL_LAYER, _pin(instance, "d"))
     canvas.pin("G", kit.TERMINAL_LAYER, _pin(instance, "g"))
     canvas.pin(rail, kit.TERMINAL_LAYER, (outer[0], outer[1], outer[0] + kit.TAP_WIDTH, outer[3]))
-    return Cell(name, circuit, canvas, {"outline": outer, "devices": 1})
+    return Cell(name, circuit, canvas, {"outline": outer})

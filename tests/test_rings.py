@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from cases import drawn
@@ -155,12 +156,19 @@ def test_layer_moved_to_another_datatype_fails(tmp_path, kit, kind, role, reason
 
 @pytest.mark.parametrize("kit", KITS)
 def test_missing_and_garbled_layouts_fail(tmp_path, kit):
-    with pytest.raises(rings.CheckError, match="no layout"):
+    with pytest.raises(rings.CheckError, match="layout .* is missing"):
         check(kit, tmp_path / "none.gds")
     garbled = tmp_path / "g.gds"
     garbled.write_text("not a stream")
     with pytest.raises(rings.CheckError, match="cannot be read"):
         check(kit, garbled)
+    coarse = drawn.ring(tmp_path / "coarse.gds", kit)
+    layout = db.Layout()
+    layout.read(str(coarse))
+    layout.dbu = 0.005
+    layout.write(str(coarse))
+    with pytest.raises(rings.CheckError, match="database unit"):
+        check(kit, coarse)
     with pytest.raises(rings.CheckError, match="no cell"):
         rings.findings(tech.load(kit), drawn.ring(tmp_path / "r.gds", kit), "other", "VSS", "p", 1)
     with pytest.raises(rings.CheckError, match="no tap type"):

@@ -3,11 +3,10 @@ strapped over its width and labelled with its net alone."""
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from .. import abstract, tech
 
 REACH = 1500        # nm: no stretch of a ring may lie farther than this from a contact
 
@@ -44,18 +43,10 @@ def _texts(layout, cell, pairs):
 
 
 def _read(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"no layout {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"{gds} cannot be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckError(f"{gds} holds no cell {name}")
-    return layout, cell
+        return abstract.load_cell(gds, name, "layout")
+    except abstract.AbstractError as error:
+        raise CheckError(str(error)) from None
 
 
 def findings(kit, gds, name, net, kind, gates):
