@@ -28,7 +28,7 @@ unit: build
 # Each ring is checked on the GDS that this run has just built.
 check-rings: build
 	@for kit in $(KITS); do \
-	  $(PY) -m fieldsense.cells --rings | while read -r cell net type gates; do \
+	  $(PY) -m fieldsense.cells --kit $$kit --rings | while read -r cell net type gates; do \
 	    $(PY) -m fieldsense.checks.rings --kit $$kit --net $$net --type $$type --gates $$gates \
 	      build/$$kit/gds/$$cell.gds $$cell </dev/null; \
 	  done; \

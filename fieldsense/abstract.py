@@ -100,3 +100,13 @@ def read_mos(kit, path, cell):
     left, right = (side.bbox() for side in sides)
     bbox = top.bbox()
     return Abstract(cell, (bbox.left, bbox.bottom, bbox.right, bbox.top), pins, _box(diffusion), right.left - left.left)
+
+
+READERS = {"nhv": read_mos, "phv": read_mos}
+
+
+def read(kit, kind, path, cell):
+    """The abstract of a generated device cell of a kind."""
+    if kind not in READERS:
+        raise AbstractError(f"{cell}: no abstract reader for a {kind} device")
+    return READERS[kind](kit, path, cell)

@@ -1,21 +1,16 @@
-"""Test cells of the primitive library, each signed off alone."""
-
 import argparse
 import dataclasses
 import sys
 from pathlib import Path
 
-from . import primitives, sizing, topology
-from .primitives import Unit
+from . import primitives, sizing, tech, topology
+from .topology import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # MIRROR_1TO20: the Ims sink of the channel, 20 input units to one output unit
 MIRROR_CURRENT = 50e-9     # A in each unit
 MIRROR_INPUTS = 20
-# Both kits share one topology, so the stack is set by SG13G2, whose models end at 10 um:
-# ten devices need 4 um of width there, twelve 1.5 um, and fourteen reach the target at 1 um.
-MIRROR_STACK = 14          # devices in series in each unit
 MIRROR_TARGET = 0.004      # ratio sigma sized to, under the 0.5 % budget of each 1:20 mirror
 CASCODE_L = 2.0
 
@@ -31,22 +26,23 @@ RING_DEVICE_W, RING_DEVICE_L = 2.0, 1.0
 class Entry:
     title: str
     ring: tuple          # (net, tap type) of the guard ring around every gate
+    signed: bool         # listed in both signoff configurations
 
 
 CELLS = {
-    "mirror_1to20": Entry("1:20 NMOS cascode mirror, the Ims sink of the channel", ("VSS", "p")),
-    "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n")),
-    "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p")),
+    "mirror_1to20": Entry("1:20 NMOS cascode mirror, the Ims sink of the channel", ("VSS", "p"), True),
+    "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n"), True),
+    "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
 }
 
 
 def units(kit):
-    mirror = sizing.mirror_unit(kit, "nhv", MIRROR_CURRENT, MIRROR_INPUTS, MIRROR_TARGET, MIRROR_STACK, "mirror").unit
+    mirror = sizing.mirror_unit(kit, "nhv", MIRROR_CURRENT, MIRROR_INPUTS, MIRROR_TARGET, "mirror").unit
     return {
         "mirror": mirror,
-        "cascode": Unit("nhv", mirror.w, CASCODE_L, 1, "cascode"),
-        "pair": Unit("phv", PAIR_W, PAIR_L, 1, "pair"),
-        "ring": Unit("nhv", RING_DEVICE_W, RING_DEVICE_L, 1, "ring"),
+        "cascode": Unit("nhv", mirror.w, CASCODE_L, name="cascode"),
+        "pair": Unit("phv", PAIR_W, PAIR_L, name="pair"),
+        "ring": Unit("nhv", RING_DEVICE_W, RING_DEVICE_L, name="ring"),
     }
 
 
@@ -67,22 +63,27 @@ def sizes(kit):
     return {size.symbol: size.value for unit in units(kit).values() for size in unit.sizes.values()}
 
 
-def gate_count(name, folder=ROOT / "netlists"):
-    """MOS devices of a cell, from its committed kit-neutral netlist."""
+def gate_count(name, kit, folder=ROOT / "netlists"):
+    """MOS devices of a cell in a kit, from its committed kit-neutral netlist and the kit's sizes."""
     circuit = topology.parse((Path(folder) / f"{name}.sp").read_text())
-    return sum(1 for device in circuit.flat() if device[1] in ("nhv", "phv"))
+    return sum(1 for device in circuit.flat(sizes(kit)) if device[1] in topology.STACKABLE)
 
 
-def rings():
+def rings(kit):
     """(cell, net, tap type, gates) of every cell that has a guard ring."""
-    return [(name, *entry.ring, gate_count(name)) for name, entry in CELLS.items() if entry.ring]
+    return [(name, *entry.ring, gate_count(name, kit)) for name, entry in CELLS.items() if entry.ring]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lists the test cells.")
+    parser.add_argument("--kit", required=True)
     parser.add_argument("--rings", action="store_true", help="print cell, ring net, tap type and gate count a line")
     args = parser.parse_args(argv)
-    for row in rings() if args.rings else [(name,) for name in CELLS]:
+    try:
+        kit = tech.load(args.kit)
+    except tech.UnknownKit as error:
+        parser.error(str(error))
+    for row in rings(kit) if args.rings else [(name,) for name in CELLS]:
         print(" ".join(str(word) for word in row))
     return 0
 

@@ -2,27 +2,10 @@ import dataclasses
 import math
 
 from .layout import Canvas, LayoutError
-from .topology import Circuit, Size, Subckt
+from .topology import Circuit, Subckt
 
 TRACK = 700          # nm between routing tracks of one layer
 BUS_GAP = 1000       # nm from the device array to the first bus
-
-
-@dataclasses.dataclass(frozen=True)
-class Unit:
-    kind: str
-    w: float
-    l: float          # of each device of the stack, um
-    stack: int = 1    # devices in series
-    name: str = "unit"  # stem of the size names in the kit-neutral netlist
-
-    @property
-    def device(self):
-        return (self.kind, self.w, self.l)
-
-    @property
-    def sizes(self):
-        return {"w": Size(f"{self.name}_w", self.w), "l": Size(f"{self.name}_l", self.l)}
 
 
 @dataclasses.dataclass
@@ -92,14 +75,11 @@ def mirror_circuit(name, unit, ratio, cascode, dummies):
     circuit = Circuit(name)
     ports = ("d", "g", "c", "s", "b") if cascode else ("d", "g", "s", "b")
     body = circuit.add(Subckt(f"{name}_unit", ports))
-    nodes = ["s"] + [f"n{k}" for k in range(1, unit.stack)] + (["x"] if cascode else ["d"])
-    for k in range(unit.stack):
-        body.add(f"m{k + 1}", (nodes[k + 1], "g", nodes[k], "b"), unit.kind, **unit.sizes)
+    body.add("m", ("x" if cascode else "d", "g", "s", "b"), unit.kind, **unit.sizes)
     if cascode:
         body.add("c", ("d", "c", "x", "b"), cascode.kind, **cascode.sizes)
     dummy = circuit.add(Subckt(f"{name}_dummy", ("b",)))
-    for k in range(unit.stack):
-        dummy.add(f"m{k + 1}", ("b",) * 4, unit.kind, **unit.sizes)
+    dummy.add("m", ("b",) * 4, unit.kind, **unit.sizes)
     if cascode:
         dummy.add("c", ("b",) * 4, cascode.kind, **cascode.sizes)
     top = Subckt(name, ("IN", "OUT", "VCASC", rail) if cascode else ("IN", "OUT", rail))

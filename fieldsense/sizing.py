@@ -1,12 +1,15 @@
-"""Hand analysis: unit sizes from the kits' mismatch constants and an EKV model of each device."""
-
 import dataclasses
 import math
 
-from .primitives import Unit
+from .topology import Unit
 
 THERMAL_VOLTAGE = 0.025852   # V at 27 C
 WIDTHS = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0)
+MAX_STACK = 16
+
+
+class Unreached(ValueError):
+    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,7 +88,7 @@ def lengths(kit):
     return [float(length) for length in range(1, int(kit.L_MAX) + 1)] + ([kit.L_MAX] if kit.L_MAX % 1 else [])
 
 
-def mirror_unit(kit, kind, current, inputs, target, stack, name="unit"):
+def least_area_unit(kit, kind, current, inputs, target, stack, name="unit"):
     """The unit of stack devices with the least gate area whose ratio sigma is within target."""
     if target <= 0 or stack < 1:
         raise ValueError(f"target sigma {target} and stack {stack} must be positive")
@@ -94,7 +97,20 @@ def mirror_unit(kit, kind, current, inputs, target, stack, name="unit"):
         for l in lengths(kit):
             sigma = ratio_sigma(kit, kind, current, w, l, stack, inputs)
             if sigma <= target and (best is None or (w * l, w) < (best.area / stack, best.unit.w)):
-                best = MirrorUnit(Unit(kind, w, l, stack, name), gm_over_id(kit, kind, current, w, stack * l), sigma, w * l * stack)
+                unit = Unit(kind, w, l, stack, name, stacked=True)
+                best = MirrorUnit(unit, gm_over_id(kit, kind, current, w, stack * l), sigma, w * l * stack)
     if best is None:
-        raise ValueError(f"no {kind} unit up to {max(WIDTHS)} um wide with {stack} x {kit.L_MAX} um reaches {target:.2%}")
+        raise Unreached(f"no {kind} unit up to {max(WIDTHS)} um wide with {stack} x {kit.L_MAX} um reaches {target:.2%}")
     return best
+
+
+def mirror_unit(kit, kind, current, inputs, target, name="unit"):
+    """The unit of the fewest devices in series whose ratio sigma is within target, and of those the least gate area.
+
+    Simulation time grows with the device count, so depth comes before area."""
+    for stack in range(1, MAX_STACK + 1):
+        try:
+            return least_area_unit(kit, kind, current, inputs, target, stack, name)
+        except Unreached:
+            continue
+    raise Unreached(f"no {kind} unit of up to {MAX_STACK} devices in series reaches {target:.2%}")

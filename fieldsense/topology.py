@@ -1,10 +1,15 @@
-"""Kit-neutral circuits and the kit netlists written from them."""
-
 import dataclasses
 import re
 
-KINDS = {"nhv", "phv", "rpoly", "cmim", "pnp"}
-MOS_TERMINALS = ("d", "g", "s", "b")
+# DEVICE KINDS
+TERMINALS = {
+    "nhv": ("d", "g", "s", "b"),
+    "phv": ("d", "g", "s", "b"),
+    "rpoly": ("plus", "minus", "body"),
+    "cmim": ("top", "bottom"),
+    "pnp": ("c", "b", "e"),
+}
+STACKABLE = ("nhv", "phv")     # kinds that take stack=, devices in series from the source end
 
 
 class TopologyError(ValueError):
@@ -19,6 +24,36 @@ class Size:
 
     def __str__(self):
         return f"{{{self.symbol}}}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    """A device of one kind and size; a stacked unit is stack devices in series, its depth a size of its own."""
+    kind: str
+    w: float
+    l: float             # of each device of the stack, um
+    stack: int = 1
+    name: str = "unit"   # stem of the size names in the kit-neutral netlist
+    stacked: bool = False
+
+    def __post_init__(self):
+        if self.kind not in TERMINALS:
+            raise TopologyError(f"unit {self.name}: unknown device kind {self.kind}")
+        if self.stacked and self.kind not in STACKABLE:
+            raise TopologyError(f"unit {self.name}: a {self.kind} cannot be stacked")
+        if self.stack < 1 or self.stack > 1 and not self.stacked:
+            raise TopologyError(f"unit {self.name}: a stack of {self.stack} needs stacked=True")
+
+    @property
+    def device(self):
+        return (self.kind, self.w, self.l)
+
+    @property
+    def sizes(self):
+        sizes = {"w": Size(f"{self.name}_w", self.w), "l": Size(f"{self.name}_l", self.l)}
+        if self.stacked:
+            sizes["stack"] = Size(f"{self.name}_stack", self.stack)
+        return sizes
 
 
 @dataclasses.dataclass
@@ -55,20 +90,46 @@ class Circuit:
         self.subckts[subckt.name] = subckt
         return subckt
 
-    def flat(self, name=None, prefix="", nets=None):
-        """Devices of the cell as (path, kind, {terminal: net}, params), with nets named from the top cell."""
+    def flat(self, sizes=None, name=None, prefix="", nets=None):
+        """Devices of the cell as (path, kind, {terminal: net}, params), with nets named from the top cell and stacks
+        written out; named sizes without a value are taken from sizes."""
         subckt = self.subckts[name or self.top]
         mapping = dict(zip(subckt.ports, nets or subckt.ports))
         devices = []
         for element in subckt.elements:
-            connected = tuple(mapping.get(net, f"{prefix}{net}") for net in element.nets)
-            if element.master in KINDS:
-                devices.append((prefix + element.name, element.master, dict(zip(MOS_TERMINALS, connected)), element.params))
+            if element.master in TERMINALS:
+                for device, device_nets, params in devices_of(element, sizes or {}, subckt.name):
+                    connected = (mapping.get(net, f"{prefix}{net}") for net in device_nets)
+                    devices.append((prefix + device, element.master, dict(zip(TERMINALS[element.master], connected)), params))
             elif element.master in self.subckts:
-                devices += self.flat(element.master, f"{prefix}{element.name}/", connected)
+                connected = tuple(mapping.get(net, f"{prefix}{net}") for net in element.nets)
+                devices += self.flat(sizes, element.master, f"{prefix}{element.name}/", connected)
             else:
                 raise TopologyError(f"{subckt.name}: x{element.name} uses unknown {element.master}")
         return devices
+
+
+def devices_of(element, sizes, where):
+    """(name, nets, params) of each device that a device element stands for: one, or a stack written out."""
+    where = f"{where}: x{element.name}"
+    if len(element.nets) != len(TERMINALS[element.master]):
+        raise TopologyError(f"{where} has {len(element.nets)} terminals, a {element.master} has {len(TERMINALS[element.master])}")
+    params = dict(element.params)
+    if "stack" not in params:
+        return [(element.name, element.nets, params)]
+    if element.master not in STACKABLE:
+        raise TopologyError(f"{where}: a {element.master} cannot be stacked")
+    count = _value(params.pop("stack"), sizes, where)
+    if count != int(count):
+        raise TopologyError(f"{where}: a stack of {count} devices")
+    drain, gate, source, body = element.nets
+
+    # A stack whose two ends are one net is a dummy, shorted along its length as it is drawn.
+    inner = [drain if drain == source else f"{element.name}_{k}" for k in range(1, int(count))]
+    if set(inner) & {gate, body} - {drain}:
+        raise TopologyError(f"{where}: an inner node of the stack clashes with a terminal")
+    nodes = [source, *inner, drain]
+    return [(f"{element.name}_{k + 1}", (nodes[k + 1], gate, nodes[k], body), params) for k in range(int(count))]
 
 
 def _number(value):
@@ -158,14 +219,13 @@ def kit_netlist(circuit, kit, title, sizes=None):
     for subckt in circuit.subckts.values():
         lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
         for element in subckt.elements:
-            if element.master in KINDS:
+            if element.master in TERMINALS:
                 if element.master not in kit.DEVICES:
                     raise TopologyError(f"{subckt.name}: kit {kit.NAME} has no device kind {element.master}")
-                if element.master in ("nhv", "phv") and len(element.nets) != 4:
-                    raise TopologyError(f"{subckt.name}: x{element.name} has {len(element.nets)} terminals, a MOS has 4")
-                params = {key: f"{_number(_value(value, sizes, f'{subckt.name}: x{element.name}'))}{kit.SIZE_SUFFIX}"
-                          for key, value in element.params.items()}
-                lines.append(element.line(kit.DEVICES[element.master].model, params))
+                for name, nets, params in devices_of(element, sizes, subckt.name):
+                    values = {key: f"{_number(_value(value, sizes, f'{subckt.name}: x{name}'))}{kit.SIZE_SUFFIX}"
+                              for key, value in params.items()}
+                    lines.append(Element(name, nets, kit.DEVICES[element.master].model).line(params=values))
             else:
                 lines.append(element.line())
         lines.append(".ends")

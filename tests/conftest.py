@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,3 +23,18 @@ def built(kit, *parts):
     path = ROOT / "build" / kit.NAME / Path(*parts)
     assert path.is_file(), f"{path} is missing: run make first"
     return path
+
+
+def run_bench(name, header, folder):
+    """Figures that benches/NAME.sp prints (name = value), with header lines put after its title line."""
+    title, *rest = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    (Path(folder) / f"{name}.sp").write_text("\n".join([title, *header, *rest]) + "\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    assert result.returncode == 0 and "error" not in result.stdout.lower(), result.stdout[-2000:] + result.stderr[-2000:]
+    return figures

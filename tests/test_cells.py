@@ -1,11 +1,13 @@
+import tomllib
+
 import pytest
 
-from fieldsense import cells, topology
+from conftest import ROOT
+from fieldsense import cells, tech, topology
 
-HIERARCHY = """* two units of two devices beside one PMOS device
+HIERARCHY = """* two units of a three-device stack beside one PMOS device
 .subckt unit d g s
-xm1 x g s s nhv w=1 l=2
-xm2 d g x s nhv w=1 l=2
+xm d g s s nhv w=1 l=2 stack={unit_stack}
 .ends
 .subckt top A B VSS
 xu0 A A VSS unit
@@ -15,21 +17,39 @@ xp B A VSS VSS phv w=2 l=1
 """
 
 
-def test_gate_count_flattens_the_hierarchy(tmp_path):
+def test_gate_count_flattens_the_hierarchy_and_the_stacks(tmp_path, monkeypatch):
     (tmp_path / "top.sp").write_text(HIERARCHY)
-    assert cells.gate_count("top", tmp_path) == 5
+    monkeypatch.setattr(cells, "sizes", lambda kit: {"unit_stack": 3})
+    assert cells.gate_count("top", tech.load("sky130"), tmp_path) == 7
 
 
-def test_gate_count_of_a_missing_or_garbled_netlist_fails(tmp_path):
+def test_gate_count_of_a_missing_or_garbled_netlist_fails(tmp_path, kit):
     with pytest.raises(FileNotFoundError):
-        cells.gate_count("none", tmp_path)
+        cells.gate_count("none", kit, tmp_path)
     (tmp_path / "bad.sp").write_text(".subckt bad A\nxm A A A A nhv w=one l=1\n.ends\n")
     with pytest.raises(topology.TopologyError):
-        cells.gate_count("bad", tmp_path)
+        cells.gate_count("bad", kit, tmp_path)
+    (tmp_path / "top.sp").write_text(HIERARCHY)
+    with pytest.raises(topology.TopologyError, match="unit_stack"):
+        cells.gate_count("top", kit, tmp_path)
 
 
-def test_every_ring_row_names_a_cell_with_gates():
-    rows = cells.rings()
+def test_every_ring_row_names_a_cell_with_gates(kit):
+    rows = cells.rings(kit)
     assert [row[0] for row in rows] == list(cells.CELLS)
     assert all(net in ("VSS", "VDD") and kind in ("p", "n") and gates > 0 for _, net, kind, gates in rows)
-    assert dict((row[0], row[3]) for row in rows)["ring_p"] == 1
+    gates = dict((row[0], row[3]) for row in rows)
+    assert gates["ring_p"] == 1
+    assert gates["mirror_1to20"] == (cells.MIRROR_INPUTS + 1 + 2) * (cells.units(kit)["mirror"].stack + 1)
+
+
+def test_configurations_list_the_signed_cells(kit):
+    configuration = tomllib.loads((ROOT / "signoff" / f"channel_{kit.NAME}.toml").read_text())
+    assert configuration["library"]["cells"] == [name for name, entry in cells.CELLS.items() if entry.signed]
+
+
+def test_command_line_needs_a_known_kit(capsys):
+    assert cells.main(["--kit", "sky130", "--rings"]) == 0
+    assert len(capsys.readouterr().out.splitlines()) == len(cells.CELLS)
+    with pytest.raises(SystemExit):
+        cells.main(["--kit", "nokit", "--rings"])

@@ -206,6 +206,7 @@ def test_command_needs_every_option(tmp_path, option, capsys):
 
 # BUILT CELLS
 
-@pytest.mark.parametrize("cell, net, kind, gates", cells.rings())
-def test_built_cells_have_their_rings(kit, cell, net, kind, gates):
+@pytest.mark.parametrize("cell", [name for name, entry in cells.CELLS.items() if entry.ring])
+def test_built_cells_have_their_rings(kit, cell):
+    _, net, kind, gates = next(row for row in cells.rings(kit) if row[0] == cell)
     assert rings.findings(kit, built(kit, "gds", f"{cell}.gds"), cell, net, kind, gates) == []

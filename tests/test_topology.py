@@ -70,3 +70,67 @@ def test_unknown_kind_and_terminal_count_fail():
         topology.parse(".subckt a x\nxm x x x x nfet w=1 l=1\n.ends\n").flat()
     with pytest.raises(topology.TopologyError, match="terminals"):
         topology.kit_netlist(topology.parse(".subckt a x\nxm x x x nhv w=1 l=1\n.ends\n"), tech.load("sky130"), "a")
+    with pytest.raises(topology.TopologyError, match="no device kind cmim"):
+        topology.kit_netlist(topology.parse(".subckt a x\nxc x 0 cmim w=10 l=10\n.ends\n"), tech.load("sky130"), "a")
+
+
+STACKED = """* a stacked unit, a shorted stack and a resistor
+.subckt cell IN OUT VSS
+xm OUT IN VSS VSS nhv w=2 l=5 stack={unit_stack}
+xdummy VSS VSS VSS VSS nhv w=2 l=5 stack={unit_stack}
+xr IN OUT VSS rpoly w=2.85 l=10
+.ends
+"""
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_stack_is_written_out_in_series(name):
+    lines = topology.kit_netlist(topology.parse(STACKED), tech.load(name), "cell", {"unit_stack": 3}).splitlines()
+    devices = [line.split()[:5] for line in lines if line.startswith("xm_")]
+    assert devices == [["xm_1", "m_1", "IN", "VSS", "VSS"], ["xm_2", "m_2", "IN", "m_1", "VSS"], ["xm_3", "OUT", "IN", "m_2", "VSS"]]
+    dummies = [line.split()[1:5] for line in lines if line.startswith("xdummy_")]
+    assert dummies == [["VSS"] * 4] * 3
+    assert not any("stack" in line for line in lines)
+
+
+def test_stack_of_one_and_flat_devices():
+    circuit = topology.parse(STACKED)
+    single = [device for device in circuit.flat({"unit_stack": 1}) if device[0].startswith("m")]
+    assert single == [("m_1", "nhv", {"d": "OUT", "g": "IN", "s": "VSS", "b": "VSS"}, {"w": 2.0, "l": 5.0})]
+    assert len(circuit.flat({"unit_stack": 4})) == 4 + 4 + 1
+
+
+@pytest.mark.parametrize("stack, message", [(2.5, "stack of 2.5"), (0, "not a positive"), (None, "no size given")])
+def test_bad_stacks_fail(stack, message):
+    sizes = {} if stack is None else {"unit_stack": stack}
+    with pytest.raises(topology.TopologyError, match=message):
+        topology.kit_netlist(topology.parse(STACKED), tech.load("sky130"), "cell", sizes)
+
+
+@pytest.mark.parametrize("name, line", [("sky130", "xr IN OUT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=10"),
+                                        ("sg13g2", "xr IN OUT VSS rppd w=2.85u l=10u")])
+def test_resistor_has_two_ends_and_a_body(name, line):
+    circuit = topology.parse(STACKED)
+    assert line in topology.kit_netlist(circuit, tech.load(name), "cell", {"unit_stack": 2}).splitlines()
+    resistor = next(device for device in circuit.flat({"unit_stack": 2}) if device[1] == "rpoly")
+    assert resistor[2] == {"plus": "IN", "minus": "OUT", "body": "VSS"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x y\nxr x y rpoly w=1 l=1\n.ends\n", "has 2 terminals, a rpoly has 3"),
+    (".subckt a x y\nxr x y 0 rpoly w=1 l=1 stack=2\n.ends\n", "cannot be stacked"),
+    (".subckt a x y\nxm x x y nhv w=1 l=1\n.ends\n", "has 3 terminals, a nhv has 4"),
+])
+def test_wrong_terminals_and_stacked_resistors_fail(text, message):
+    with pytest.raises(topology.TopologyError, match=message):
+        topology.kit_netlist(topology.parse(text), tech.load("sg13g2"), "a")
+
+
+def test_unit_sizes_and_refusals():
+    unit = topology.Unit("nhv", 1.0, 10.0, 6, "mirror", stacked=True)
+    assert {key: (size.symbol, size.value) for key, size in unit.sizes.items()} == {
+        "w": ("mirror_w", 1.0), "l": ("mirror_l", 10.0), "stack": ("mirror_stack", 6)}
+    assert "stack" not in topology.Unit("phv", 4.0, 1.0, name="pair").sizes
+    for arguments in (("nhv", 1.0, 1.0, 3), ("rpoly", 1.0, 1.0, 1, "r", True), ("nfet", 1.0, 1.0), ("nhv", 1.0, 1.0, 0, "u", True)):
+        with pytest.raises(topology.TopologyError):
+            topology.Unit(*arguments)

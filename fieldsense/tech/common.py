@@ -19,13 +19,13 @@ def kit_root(name):
 
 
 @dataclasses.dataclass(frozen=True)
-class Mos:
+class Device:
     model: str
     generator: str       # the kit's generator or PCell
 
 
 def check_range(kit, kind, w, l):
-    """Refuse a device size outside the kit models' range."""
+    """Refuse a MOS size outside the kit models' range."""
     if w < kit.W_MIN or l > kit.L_MAX:
         raise ValueError(f"{kind} {w}/{l} lies outside the models' range (w from {kit.W_MIN}, l up to {kit.L_MAX} um)")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import abstract, klayout_export
-from .common import Mos, check_range, kit_root, size_name
+from .common import Device, KitError, check_range, kit_root, size_name
 
 NAME = "sg13g2"
 LIBNAME = "fs"
@@ -16,8 +16,9 @@ PLACEMENT_PITCH = 5           # nm
 
 # SPICE
 DEVICES = {
-    "nhv": Mos("sg13_hv_nmos", "nmosHV"),
-    "phv": Mos("sg13_hv_pmos", "pmosHV"),
+    "nhv": Device("sg13_hv_nmos", "nmosHV"),
+    "phv": Device("sg13_hv_pmos", "pmosHV"),
+    "rpoly": Device("rppd", "rppd"),
 }
 SIZE_SUFFIX = "u"             # the kit's subcircuits take metres, so 1 um is written 1u
 L_MAX = 10.0                  # valid range of the hv PSP models, um
@@ -194,24 +195,34 @@ def _wrap(path, name, target):
     layout.write(str(target))
 
 
+def _mos_parameters(kind, w, l):
+    check_range(sys.modules[__name__], kind, w, l)
+    return {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}
+
+
+# PCell parameters of each kind drawn, and the step that finishes its cell
+DRAWN = {"nhv": (_mos_parameters, _wrap), "phv": (_mos_parameters, _wrap)}
+
+
 def generate_devices(requests, folder):
-    """Generate each (kind, w, l) from the SG13_dev PCells with a gate contact of ours; returns {(kind, w, l): Abstract}."""
+    """Generate each (kind, w, l) from the SG13_dev PCells and finish it; returns {(kind, w, l): Abstract}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     requests = sorted(set(requests))
     jobs = []
     for kind, w, l in requests:
-        check_range(sys.modules[__name__], kind, w, l)
-        jobs.append((device_cell(kind, w, l), DEVICES[kind].generator, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}))
+        if kind not in DRAWN:
+            raise KitError(f"{NAME} draws no {kind} device yet")
+        jobs.append((device_cell(kind, w, l), DEVICES[kind].generator, DRAWN[kind][0](kind, w, l)))
 
     # Every PCell variant is named after its PCell, so two device files would merge on reading: flatten each.
     klayout_export.run(PCELL_SCRIPT.format(requests=jobs, dbu=klayout_export.DBU), folder, "devices", _root() / "klayout")
-    for name, _, _ in jobs:
+    for (kind, _, _), (name, _, _) in zip(requests, jobs):
         raw = folder / f"{name}_pcell.gds"
-        _wrap(raw, name, folder / f"{name}.gds")
+        DRAWN[kind][1](raw, name, folder / f"{name}.gds")
         raw.unlink()
-    return {(kind, w, l): abstract.read_mos(sys.modules[__name__], folder / f"{device_cell(kind, w, l)}.gds",
-                                           device_cell(kind, w, l))
+    return {(kind, w, l): abstract.read(sys.modules[__name__], kind, folder / f"{device_cell(kind, w, l)}.gds",
+                                        device_cell(kind, w, l))
             for kind, w, l in requests}
 
 

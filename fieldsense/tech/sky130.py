@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .. import abstract, magic
-from .common import Mos, check_range, kit_root, size_name
+from .common import Device, KitError, check_range, kit_root, size_name
 
 NAME = "sky130"
 LIBNAME = "fs"
@@ -13,8 +13,9 @@ PLACEMENT_PITCH = 5           # nm
 
 # SPICE
 DEVICES = {
-    "nhv": Mos("sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
-    "phv": Mos("sky130_fd_pr__pfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
+    "nhv": Device("sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
+    "phv": Device("sky130_fd_pr__pfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
+    "rpoly": Device("sky130_fd_pr__res_xhigh_po", "sky130::sky130_fd_pr__res_xhigh_po"),
 }
 SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
 L_MAX = 20.0                  # longest device of the model bins, um
@@ -104,19 +105,26 @@ def device_cell(kind, w, l):
     return f"{LIBNAME}_{kind}_w{size_name(w)}_l{size_name(l)}"
 
 
+def _mos_arguments(kind, w, l):
+    check_range(sys.modules[__name__], kind, w, l)
+    return f"w {w:g} l {l:g} nf 1 guard 0 topc 1 botc 0 full_metal 1"
+
+
+ARGUMENTS = {"nhv": _mos_arguments, "phv": _mos_arguments}   # of the generator, for each kind drawn
+
+
 def generate_devices(requests, folder):
     """Generate each (kind, w, l) with Magic's generator; returns {(kind, w, l): Abstract}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [DEVICE_PROC]
     for kind, w, l in sorted(set(requests)):
-        check_range(sys.modules[__name__], kind, w, l)
-        device = DEVICES[kind]
-        lines.append(f"fs_device {device_cell(kind, w, l)} {device.generator} w {w:g} l {l:g} nf 1 "
-                     "guard 0 topc 1 botc 0 full_metal 1")
+        if kind not in ARGUMENTS:
+            raise KitError(f"{NAME} draws no {kind} device yet")
+        lines.append(f"fs_device {device_cell(kind, w, l)} {DEVICES[kind].generator} {ARGUMENTS[kind](kind, w, l)}")
     magic.run(_magicrc(), "\n".join(lines), folder, "devices")
-    return {(kind, w, l): abstract.read_mos(sys.modules[__name__], folder / f"{device_cell(kind, w, l)}.gds",
-                                           device_cell(kind, w, l))
+    return {(kind, w, l): abstract.read(sys.modules[__name__], kind, folder / f"{device_cell(kind, w, l)}.gds",
+                                        device_cell(kind, w, l))
             for kind, w, l in set(requests)}
 
 
