@@ -43,7 +43,7 @@ SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
           "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16), "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20)}
 # Straps from the tap up, each with the margin (nm) at the ring's edges that it may leave bare. The li of
-# tap_bar is 370 nm wide on the 600 nm tap, so its margin is the 115 nm inset itself.
+# tap_bar is TAP_LI wide on a tap of TAP_WIDTH, so its margin is the 115 nm inset (TAP_WIDTH - TAP_LI) / 2 itself.
 RING_CHECK = {"tap": LAYERS["tap"], "diff": LAYERS["diff"], "poly": LAYERS["poly"], "cuts": [LAYERS["licon"], LAYERS["mcon"]],
               "straps": [(LAYERS["li"], 115), (LAYERS["met1"], 100)], "labels": [LAYERS["met1.label"], LAYERS["met1.pin"]],
               "implant": {"p": LAYERS["psdm"], "n": LAYERS["nsdm"]}, "nwell": LAYERS["nwell"]}
@@ -65,6 +65,11 @@ DEVICE_SPACE = 600            # between diffusions of separate devices
 RING_SPACE = 1000             # from a device to the inner edge of its tap ring
 TAP_REACH = 15000             # LU.2 and LU.3: diffusion to the nearest tap
 
+# RULES (nm)
+LICON = 170                   # licon.1
+MCON = 170                    # mcon.1
+TAP_LI = 370                  # our choice, 100 each side of the contacts (li.5 asks 80)
+
 
 def tap_bar(canvas, box, kind):
     """A straight tap of TAP_WIDTH, contacted along its middle and strapped on metal1."""
@@ -73,8 +78,8 @@ def tap_bar(canvas, box, kind):
     along_x = x1 - x0 >= y1 - y0
     if (y1 - y0 if along_x else x1 - x0) != TAP_WIDTH:
         raise ValueError(f"tap bar {box} is not {TAP_WIDTH} nm wide")
-    for inset, layer in ((0, diffusion), ((TAP_WIDTH - 170) // 2, contact), ((TAP_WIDTH - 370) // 2, "locali"),
-                         ((TAP_WIDTH - 170) // 2, "viali"), (0, "metal1")):
+    for inset, layer in ((0, diffusion), ((TAP_WIDTH - LICON) // 2, contact), ((TAP_WIDTH - TAP_LI) // 2, "locali"),
+                         ((TAP_WIDTH - MCON) // 2, "viali"), (0, "metal1")):
         canvas.rect(layer, (x0, y0 + inset, x1, y1 - inset) if along_x else (x0 + inset, y0, x1 - inset, y1))
 
 
