@@ -122,6 +122,11 @@ def mirror_rows(ratio, dummies):
     return ["d"] * dummies + interdigitate({"a": ratio[0], "b": ratio[1]}) + ["d"] * dummies
 
 
+# A diffusion lies at most about half a block from the nearest tap bar, so a block 1.2 times TAP_REACH tall keeps it
+# well within reach.
+BLOCK_HEIGHT = 1.2   # of mirror rows between tap bars, in TAP_REACH
+
+
 def current_mirror(kit, abstracts, name, unit, ratio=(20, 1), cascode=None, dummies=1):
     """An interdigitated mirror of ratio[0] input units to ratio[1] output units, one unit a row, in a guard ring.
 
@@ -140,7 +145,7 @@ def current_mirror(kit, abstracts, name, unit, ratio=(20, 1), cascode=None, dumm
 
     # PLACEMENT
     # Tap bars cut the rows into blocks, so every diffusion lies within the kit's latch-up reach of a tap.
-    per_block = max(1, int(1.2 * kit.TAP_REACH / pitch))
+    per_block = max(1, int(BLOCK_HEIGHT * kit.TAP_REACH / pitch))
     blocks = math.ceil(len(rows) / per_block)
     cuts = sorted({round(k * len(rows) / blocks) for k in range(1, blocks)})
     bar_pitch = kit.TAP_WIDTH + 2 * kit.RING_SPACE
