@@ -300,7 +300,7 @@ def cc_pair(kit, abstracts, name, unit):
             canvas.rect(kit.TERMINAL_LAYER, (s[0], min(s[1], g[1]), d[2], max(s[3], g[3])))
             if row == 0:
                 x, y = _centre(s)
-                jobs.append(("metal1", [(x, y), (x, ring_y)], [False, False]))
+                jobs.append(("wire", [(x, y), (x, ring_y)], [False, False]))
                 xs.add(x), ys.add(y)
             continue
         drain = "DA" if label == "a" else "DB"
@@ -311,7 +311,7 @@ def cc_pair(kit, abstracts, name, unit):
             taps[(row, net)].append(x)
             xs.add(x)
         x, y = _centre(g)
-        jobs.append(("metal1", [(x, y), (x, tracks[(row, gate_net)])], [False, True]))
+        jobs.append(("wire", [(x, y), (x, tracks[(row, gate_net)])], [False, True]))
         taps[(row, gate_net)].append(x)
         xs.add(x), ys.add(y)
     for column in (0, len(PAIR_ROWS[0]) - 1):
@@ -319,7 +319,7 @@ def cc_pair(kit, abstracts, name, unit):
         high = next(p[3] for p in placed if p[0] == 1 and p[1] == column)
         lx, ly = _centre(_pin(low, "s"))
         hy = _centre(_pin(high, "s"))[1]
-        jobs.append(("metal1", [(lx, ly), (lx, hy)], [False, False]))
+        jobs.append(("wire", [(lx, ly), (lx, hy)], [False, False]))
         ys.add(hy)
 
     # ROUTES
