@@ -1,5 +1,3 @@
-"""Build the netlists and layouts of one kit into build/KIT."""
-
 import argparse
 import json
 import sys
@@ -28,7 +26,7 @@ def main(argv=None):
 
 
 def build(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Builds the netlists and layouts of one kit into build/KIT.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", default="build")
     parser.add_argument("--netlists", action="store_true", help="rewrite the kit-neutral netlists under netlists/")

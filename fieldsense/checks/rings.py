@@ -1,6 +1,3 @@
-"""Guard-ring check: every gate of a cell lies inside a closed tap ring of the expected type, contacted all round,
-strapped over its width and labelled with its net alone."""
-
 import argparse
 import sys
 
@@ -124,7 +121,8 @@ def findings(kit, gds, name, net, kind, gates):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Checks that every gate of a cell lies inside a closed tap ring of the expected "
+                                     "type, contacted all round, strapped over its width and labelled with its net alone.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--net", required=True, help="port label that the ring's strap must carry, and no other")
     parser.add_argument("--type", required=True, choices=("p", "n"), help="tap type of the ring")
