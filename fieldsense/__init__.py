@@ -1,1 +1,0 @@
-"""Layout library and channel generators of fieldsense-tiles."""

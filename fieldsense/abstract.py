@@ -1,5 +1,3 @@
-"""Abstracts of generated device cells: outline and terminal shapes, read back from GDS."""
-
 import dataclasses
 from pathlib import Path
 

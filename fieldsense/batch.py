@@ -1,5 +1,3 @@
-"""Batch runs of the layout tools, each in a folder of its own with its script and log kept."""
-
 import subprocess
 from pathlib import Path
 

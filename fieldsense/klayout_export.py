@@ -1,5 +1,3 @@
-"""Batch KLayout and klayout.db: PCell generation and the assembly of laygo2 designs into GDS."""
-
 import os
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Layout canvas on laygo2: abstracts placed as native instances, wires routed on routing grids."""
-
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid

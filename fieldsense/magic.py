@@ -1,5 +1,3 @@
-"""Batch Magic: device generation, laygo2 export and stream-out."""
-
 from pathlib import Path
 
 import laygo2.interface.magic

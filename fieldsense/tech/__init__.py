@@ -1,5 +1,3 @@
-"""Kit registry."""
-
 import importlib
 
 KITS = {

@@ -1,5 +1,3 @@
-"""IHP SG13G2: layers, grids, devices and the KLayout back end."""
-
 import math
 import sys
 from pathlib import Path

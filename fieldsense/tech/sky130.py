@@ -1,5 +1,3 @@
-"""SkyWater SKY130: layers, grids, devices and the Magic back end."""
-
 import sys
 from pathlib import Path
 
