@@ -29,19 +29,22 @@ thick-oxide layers around them, makes the contacts of abutted devices coincide.
 Primitives
 ----------
 
-``current_mirror`` puts one unit in each row. A unit is a series stack of devices on one diffusion, with its cascode device at the drain end, so the stack needs no metal between its devices. The rows
-are interdigitated from the bottom with a dummy row at each end, and tap bars cut the rows into blocks so that
-every diffusion lies within the kit's latch-up reach of a tap (15 um on SKY130, 20 um on SG13G2). Sources run left
-to the ring, gates to a bus on the left, and drains and cascode gates to buses on the right.
+``current_mirror`` puts one unit in each row. A unit is a series stack of devices on one diffusion, with its cascode
+device at the drain end, so the stack needs no metal between its devices. The rows are interdigitated from the bottom
+with a dummy row at each end, and tap bars cut the rows into blocks so that every diffusion lies within the kit's
+latch-up reach of a tap (15 um on SKY130, 20 um on SG13G2). Sources run left to the ring, gates to a bus on the left,
+and drains and cascode gates to buses on the right.
 
 ``cc_pair`` lays the two devices of a differential pair as ABBA over BAAB, with a dummy at each row end, inside an
 n-tap ring for a PMOS pair. Each row has horizontal tracks for TAIL, DA and DB across the devices and two gate
 tracks above them. The dummies are tied to the ring through metal 1 columns at the row ends.
 
+Dummies are covered by metal 1 so that all their terminals sit on the rail, and signoff's LVS drops them as shorted
+dummies, in the schematic as well.
+
 ``guard_ring`` draws a closed tap ring, strapped on metal 1 and contacted along each side. On SG13G2 the contacts
 stop 0.6 um short of each bar end, so that crossing bars never crowd their contacts, and the ring corners carry
-none. Dummies are covered by metal 1 so that all their terminals sit on the rail, and signoff's LVS drops them as
-shorted dummies, in the schematic as well.
+none.
 
 ``ring_cell`` is the ring's own test cell (``ring_p``). It holds one 2/1 um NMOS device in the middle of a substrate
 ring, with its source routed on metal 1 to the ring and its drain and gate labelled as the ports D and G. The body
