@@ -41,12 +41,8 @@ def spice_models(corner="tt"):
 
 
 # MATCHING AND HAND MODEL
-# Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib. The slope factor and the
-# specific current per square make the EKV model of fieldsense/sizing.py give two gm/Id points of
-# ngspice at 50 nA, tt, 27 C: a diode-connected 5/20 device (17.6 /V for nhv, 12.7 /V for phv) and,
-# for nhv, a stack of twelve 1/10 devices like the mirror unit's (5.29 /V). The phv slope factor is
-# 1 + gmb/gm at the first point. The 5/20 point lies past the models' 10 um, but two 5/10 devices in
-# series sit within 3 mV of the same gate voltage.
+# Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib, and EKV constants fitted to
+# ngspice at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
 AVT = {"nhv": 7.0e-3, "phv": 4.5e-3}
 SLOPE_FACTOR = {"nhv": 1.43, "phv": 1.49}
 SPECIFIC_CURRENT = {"nhv": 231e-9, "phv": 74e-9}

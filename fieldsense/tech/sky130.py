@@ -16,7 +16,9 @@ DEVICES = {
     "rpoly": Device("sky130_fd_pr__res_xhigh_po", "sky130::sky130_fd_pr__res_xhigh_po"),
 }
 SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
-L_MAX = 20.0                  # longest device of the model bins, um
+# The combined models, which signoff simulates, bin lengths to 20.2 um. The discrete files under
+# libs.tech/ngspice go to 100 um, but a longer device fails to find its bin in the combined ones.
+L_MAX = 20.0                  # um
 W_MIN = 0.42
 
 
@@ -30,10 +32,8 @@ def spice_models(corner="tt"):
 
 
 # MATCHING AND HAND MODEL
-# Threshold mismatch per device (V um) from the statistical models. The slope factor and the
-# specific current per square make the EKV model of fieldsense/sizing.py give two gm/Id points of
-# ngspice at 50 nA, tt, 27 C: a diode-connected 5/20 device (17.2 /V for nhv, 14.4 /V for phv) and,
-# for nhv, a stack of twelve 1/11 devices like the mirror unit's (4.67 /V).
+# Threshold mismatch per device (V um) from the statistical models, and EKV constants fitted to ngspice
+# at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
 AVT = {"nhv": 8.2e-3, "phv": 12.0e-3}
 SLOPE_FACTOR = {"nhv": 1.41, "phv": 1.35}
 SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
