@@ -71,7 +71,8 @@ passes when all of the following hold:
 
 When the layout lacks a layer that the check needs, the check stops with ``RINGS ERROR``, so a layer moved to another
 datatype never reads as empty. Layers that must not touch the ring (the other implant, a p ring's well) may be
-absent. The drawn cases in ``tests/test_rings.py`` hold one failing layout of each kind for both kits.
+absent. ``tests/cases/drawn.py`` draws one failing layout of each kind for both kits, and
+``tests/test_rings.py`` runs the check on each.
 
 On SG13G2 the tap and the device diffusion are both Activ, so a gate drawn across the ring's inner edge merges into
 the ring. The check still fails such a gate, as an open strap and as a gate that is not wholly inside, but the case
