@@ -1,0 +1,174 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cases import sweeps
+from fieldsense import studies
+
+CASES = Path(__file__).parent / "cases" / "studies"
+GOOD = {1.0: (0.002,), 1.1: (0.0001,), 1.2: (0.003,)}
+
+
+def run_folder(tmp_path, log=None, netlist=None):
+    """A copy of the cost case, with its log or netlist replaced where given."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name, text in (("run.log", log), ("cells.spice", netlist)):
+        if text is None:
+            shutil.copy(CASES / name, folder / name)
+        else:
+            (folder / name).write_text(text)
+    return folder
+
+
+def fails(capsys, study, folder, message):
+    """The command exits 1 and names the cause; what it printed as figures is returned."""
+    assert studies.main([study, str(folder)]) == 1
+    output = capsys.readouterr()
+    assert message in output.err
+    return output.out
+
+
+# COST
+
+def test_cost_of_a_run(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    assert studies.main(["cost", "--cell", "top", str(folder)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["seconds_per_ms = 1.625", "devices = 7"]
+
+
+def test_devices_count_through_the_hierarchy():
+    text = (CASES / "cells.spice").read_text()
+    assert studies.mos_devices(text, "unit") == 3
+    assert studies.mos_devices(text, "TOP") == 7
+    assert studies.mos_devices(text, "other") == 1
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("Total analysis time (seconds) = 6.5\n", ""), "0 lines of 'Total analysis time'"),
+    (("Total analysis time (seconds) = 6.5\n", "Total analysis time (seconds) = 6.5\n" * 2), "2 lines"),
+    (("= 6.5", "= nan"), "analysis time is nan"),
+    (("= 6.5", "= 6.5s"), "not a number: '6.5s'"),
+    (("= 6.5", "="), "not a number: ''"),
+    (("span_ms = 4\n", ""), "0 lines of 'span_ms = ...'"),
+    (("span_ms = 4", "span_ms = 0"), "simulated 0.0 ms"),
+    (("span_ms = 4", "span_ms = inf"), "span_ms is inf"),
+])
+def test_garbled_log_fails(tmp_path, capsys, edit, message):
+    log = (CASES / "run.log").read_text()
+    assert edit[0] in log
+    out = fails(capsys, "cost", run_folder(tmp_path, log=log.replace(*edit)), message)
+    assert out == ""
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (".subckt mirror_1to20 a b\nC1 a b 1f\n.ends\n", "holds no MOS device"),
+    (".subckt pair_cc a b\nM1 a a b b nfet w=1 l=1\n.ends\n", "no subcircuit mirror_1to20"),
+    (".subckt mirror_1to20 a b\nX1 a b mirror_1to20\n.ends\n", "instantiates itself"),
+])
+def test_unusable_netlist_fails(tmp_path, capsys, netlist, message):
+    fails(capsys, "cost", run_folder(tmp_path, netlist=netlist), message)
+
+
+@pytest.mark.parametrize("name", ["run.log", "cells.spice"])
+def test_missing_file_fails(tmp_path, capsys, name):
+    folder = run_folder(tmp_path)
+    (folder / name).unlink()
+    fails(capsys, "cost", folder, f"{name} is missing")
+
+
+def test_missing_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        studies.main(["vcasc"])
+    assert stop.value.code == 2
+
+
+# CASCODE WINDOW
+
+def window_of(tmp_path, deviations):
+    figures, errors = studies.vcasc(sweeps.write(tmp_path, deviations))
+    assert not errors
+    return figures
+
+
+@pytest.mark.parametrize("inside, outside", [(0.000999, 0.001001), (-0.000999, -0.001001)])
+def test_limit_is_one_part_in_a_thousand(tmp_path, inside, outside):
+    figures = window_of(tmp_path, {
+        1.0: (outside, 0, 0),
+        1.05: (inside, 0, 0),
+        1.1: (0, 0, 0),
+        1.15: (0, 0, inside),
+        1.2: (0, 0, outside),
+    })
+    assert figures == {"vcasc_low": 1.05, "vcasc_high": 1.15, "v_in": pytest.approx(sweeps.V_IN + 1.05e-3)}
+
+
+@pytest.mark.parametrize("fractions", [(0.002, 0.0005, 0), (0, 0.0005, 0.002), (0.0005, -0.002, 0)])
+def test_worst_vout_sets_the_deviation(tmp_path, fractions):
+    table = studies.deviations(*[studies.table(sweeps.write(tmp_path, {1.5: fractions}) / name, studies.COLUMNS)
+                                 for name in ("vcasc_sweep.txt", "vcasc_flat.txt")])
+    assert table[1.5][0] == pytest.approx(0.002, rel=1e-9)
+    assert table[1.5][1] == pytest.approx(0.05, rel=1e-12)
+
+
+def test_window_edges_in_either_sweep_order(tmp_path):
+    rising = {1.0: (0.01,), 1.1: (0.0002,), 1.2: (0.0009,), 1.3: (0.0001,), 1.4: (0.02,)}
+    falling = dict(reversed(list(rising.items())))
+    assert window_of(tmp_path / "rising", rising) == window_of(tmp_path / "falling", falling)
+    assert window_of(tmp_path / "rising", rising)["vcasc_low"] == 1.1
+    assert window_of(tmp_path / "rising", rising)["vcasc_high"] == 1.3
+
+
+@pytest.mark.parametrize("deviations, message", [
+    ({1.0: (0.002,), 1.1: (0.0011,), 1.2: (0.003,)}, "least deviation is 0.1100% at 1.1 V"),
+    ({1.0: (0.002,), 1.1: (0.0001,), 1.2: (0.003,), 1.3: (0.0001,), 1.4: (0.002,)}, "split: VCASC = 1.2 V"),
+])
+def test_no_single_window_fails(tmp_path, capsys, deviations, message):
+    assert fails(capsys, "vcasc", sweeps.write(tmp_path, deviations), message) == ""
+
+
+def test_window_on_an_end_of_the_sweep_fails(tmp_path, capsys):
+    out = fails(capsys, "vcasc", sweeps.write(tmp_path, {1.0: (0.002,), 1.1: (0.0001,), 1.2: (0.0002,)}),
+                "vcasc_high is not found: the window reaches the end of the sweep at 1.2 V, whose deviation is 0.0200%")
+    assert "vcasc_high" not in out and "vcasc_low = 1.1" in out
+
+    out = fails(capsys, "vcasc", sweeps.write(tmp_path, {1.0: (0.0002,), 1.1: (0.0001,), 1.2: (0.002,)}),
+                "vcasc_low is not found")
+    assert out.splitlines() == ["vcasc_high = 1.1"]
+
+
+def test_good_window_prints_its_figures(tmp_path, capsys):
+    folder = sweeps.write(tmp_path, GOOD)
+    assert studies.main(["vcasc", str(folder)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["vcasc_low = 1.1", "vcasc_high = 1.1", "v_in = 1.2411"]
+
+
+@pytest.mark.parametrize("name, edit, message", [
+    ("vcasc_sweep.txt", lambda text: text.replace("1.100000000000e+00", "1.1OO", 1), "not a number: '1.1OO'"),
+    ("vcasc_sweep.txt", lambda text: text.replace("5.000500000000e-08", "nan"), "i(vsense) is nan"),
+    ("vcasc_flat.txt", lambda text: text.replace("1.000000000000e-06", "-1.000000000000e-06", 1), "IN must be fed"),
+    ("vcasc_flat.txt", lambda text: text.replace("5.000000000000e-08", "-5.000000000000e-08", 1), "OUT must sink"),
+    ("vcasc_flat.txt", lambda text: text.replace(" 1.241000000000e+00\n", "\n", 1), "5 values for 6 columns"),
+    ("vcasc_flat.txt", lambda text: text.replace("v(in)", "v(x)"), "no column v(in)"),
+    ("vcasc_flat.txt", lambda text: text.splitlines()[0] + "\n", "holds no data"),
+    ("vcasc_flat.txt", lambda text: "", "is empty"),
+    ("vcasc_flat.txt", lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "the flat run has no VCASC = 1.2 V"),
+    ("vcasc_sweep.txt", lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "the Vout sweep has no VCASC = 1.2 V"),
+    ("vcasc_flat.txt", lambda text: text + text.splitlines()[1] + "\n", "VCASC = 1.0 V twice"),
+])
+def test_garbled_sweep_fails(tmp_path, capsys, name, edit, message):
+    folder = sweeps.write(tmp_path, GOOD)
+    text = (folder / name).read_text()
+    changed = edit(text)
+    assert changed != text
+    (folder / name).write_text(changed)
+    assert fails(capsys, "vcasc", folder, message) == ""
+
+
+@pytest.mark.parametrize("name", ["vcasc_sweep.txt", "vcasc_flat.txt"])
+def test_missing_sweep_fails(tmp_path, capsys, name):
+    folder = sweeps.write(tmp_path, GOOD)
+    (folder / name).unlink()
+    fails(capsys, "vcasc", folder, f"{name} is missing")
