@@ -5,10 +5,12 @@ Vss vss 0 0
 Iin vdd feed 1u
 Vin feed in 0
 Vcasc vcasc 0 1.5
-Vset set 0 0.8
-Eflat drive set in set 0
 Vsense drive out 0
 xdut in out vcasc vss mirror_1to20
+
+* OUT follows Vset while the gain of Eflat is 0, and V(IN) once it is altered to 1.
+Vset set 0 0.8
+Eflat drive set in set 0
 
 .control
 set wr_vecnames
