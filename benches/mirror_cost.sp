@@ -1,4 +1,5 @@
 mirror_1to20 driven like Vc over one conversion of the channel
+* step cap, 2u with signoff sim --at tmax=2u
 .param tmax=1u
 
 Vdd vdd 0 {vdd}
@@ -8,9 +9,10 @@ Vcasc vcasc 0 1.5
 Vsense drive out 0
 xdut in out vcasc vss mirror_1to20
 
-* RESET rises at 0.25 ms, SW is a 1 kHz square wave rising at 0.5 ms
-* Vc charges 0.8 to 1.6 V while SW is high, then Ims takes it back at 1.11 mV/us to the trip at 1.72072 ms
-* Every RESET and SW edge is kept as two points 1 us apart, where the channel's pulse sources put their breakpoints.
+* VC OF ONE CONVERSION
+* RESET rises at 0.25 ms and SW, a 1 kHz square wave, rises at 0.5 ms. Vc is charged from 0.8 to 1.6 V while SW is
+* high, then falls at the Ims rate of 1.11 mV/us to the trip at 1.72072 ms and rests there.
+* Each RESET and SW edge is written as two points 1 us apart, because the channel's pulse sources put breakpoints there.
 Vout drive 0 pwl(
 + 0 0.8  0.25m 0.8  0.251m 0.8
 + 0.5m 0.8  0.501m 0.8016

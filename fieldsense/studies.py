@@ -69,6 +69,8 @@ def subcircuits(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
+            if len(words) < 2:
+                raise StudyError("a .subckt line has no name")
             name = words[1].lower()
             bodies[name] = []
         elif keyword.startswith(".ends"):
@@ -91,7 +93,10 @@ def mos_devices(text, cell):
             if kind == "m":
                 total += 1
             elif kind == "x":
-                model = [word for word in words[1:] if "=" not in word and word.lower() != "params:"][-1].lower()
+                names = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+                if not names:
+                    raise StudyError(f"instance {words[0]} of {name} names no subcircuit or model")
+                model = names[-1].lower()
                 if model in bodies:
                     total += count(model, above | {name})
                 elif MOS_MODEL.search(model):
@@ -172,6 +177,11 @@ def deviations(sweep, flat):
     return {vcasc: (worst[vcasc], *flats[vcasc]) for vcasc in sorted(worst)}
 
 
+def sweep_deviations(folder):
+    folder = Path(folder)
+    return deviations(table(folder / "vcasc_sweep.txt", COLUMNS), table(folder / "vcasc_flat.txt", COLUMNS))
+
+
 def window(deviation, limit=DEVIATION_LIMIT):
     """The lowest and highest VCASC of the run of passing points; an edge on the end of the sweep is None."""
     points = sorted(deviation)
@@ -190,8 +200,7 @@ def window(deviation, limit=DEVIATION_LIMIT):
 
 def vcasc(folder):
     """vcasc_low, vcasc_high and V(IN) at vcasc_low, with an error for each edge that the sweep does not reach."""
-    folder = Path(folder)
-    rows = deviations(table(folder / "vcasc_sweep.txt", COLUMNS), table(folder / "vcasc_flat.txt", COLUMNS))
+    rows = sweep_deviations(folder)
     low, high = window({vcasc: row[0] for vcasc, row in rows.items()})
 
     figures, errors = {}, []

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -66,6 +67,8 @@ def test_garbled_log_fails(tmp_path, capsys, edit, message):
     (".subckt mirror_1to20 a b\nC1 a b 1f\n.ends\n", "holds no MOS device"),
     (".subckt pair_cc a b\nM1 a a b b nfet w=1 l=1\n.ends\n", "no subcircuit mirror_1to20"),
     (".subckt mirror_1to20 a b\nX1 a b mirror_1to20\n.ends\n", "instantiates itself"),
+    (".subckt mirror_1to20 a b\nX1 w=1\n.ends\n", "X1 of mirror_1to20 names no subcircuit or model"),
+    (".subckt\nM1 a a b b nfet\n.ends\n", "a .subckt line has no name"),
 ])
 def test_unusable_netlist_fails(tmp_path, capsys, netlist, message):
     fails(capsys, "cost", run_folder(tmp_path, netlist=netlist), message)
@@ -107,22 +110,24 @@ def test_limit_is_one_part_in_a_thousand(tmp_path, inside, outside):
 
 @pytest.mark.parametrize("fractions", [(0.002, 0.0005, 0), (0, 0.0005, 0.002), (0.0005, -0.002, 0)])
 def test_worst_vout_sets_the_deviation(tmp_path, fractions):
-    table = studies.deviations(*[studies.table(sweeps.write(tmp_path, {1.5: fractions}) / name, studies.COLUMNS)
-                                 for name in ("vcasc_sweep.txt", "vcasc_flat.txt")])
-    assert table[1.5][0] == pytest.approx(0.002, rel=1e-9)
-    assert table[1.5][1] == pytest.approx(0.05, rel=1e-12)
+    deviation, flat, v_in = studies.sweep_deviations(sweeps.write(tmp_path, {1.5: fractions}))[1.5]
+    assert deviation == pytest.approx(0.002, rel=1e-9)
+    assert flat == pytest.approx(0.05, rel=1e-12)
 
 
 def test_window_edges_in_either_sweep_order(tmp_path):
     rising = {1.0: (0.01,), 1.1: (0.0002,), 1.2: (0.0009,), 1.3: (0.0001,), 1.4: (0.02,)}
     falling = dict(reversed(list(rising.items())))
-    assert window_of(tmp_path / "rising", rising) == window_of(tmp_path / "falling", falling)
-    assert window_of(tmp_path / "rising", rising)["vcasc_low"] == 1.1
-    assert window_of(tmp_path / "rising", rising)["vcasc_high"] == 1.3
+    figures = window_of(tmp_path / "rising", rising)
+    assert figures == window_of(tmp_path / "falling", falling)
+    assert (figures["vcasc_low"], figures["vcasc_high"]) == (1.1, 1.3)
 
 
 @pytest.mark.parametrize("deviations, message", [
     ({1.0: (0.002,), 1.1: (0.0011,), 1.2: (0.003,)}, "least deviation is 0.1100% at 1.1 V"),
+    ({1.0: (0.003,), 1.1: (0.0011,), 1.2: (0.002,)}, "least deviation is 0.1100% at 1.1 V"),
+    ({1.0: (0.0012,), 1.1: (0.002,), 1.2: (0.003,)}, "least deviation is 0.1200% at 1.0 V"),
+    ({1.0: (0.003,), 1.1: (0.002,), 1.2: (-0.0012,)}, "least deviation is 0.1200% at 1.2 V"),
     ({1.0: (0.002,), 1.1: (0.0001,), 1.2: (0.003,), 1.3: (0.0001,), 1.4: (0.002,)}, "split: VCASC = 1.2 V"),
 ])
 def test_no_single_window_fails(tmp_path, capsys, deviations, message):
@@ -172,3 +177,77 @@ def test_missing_sweep_fails(tmp_path, capsys, name):
     folder = sweeps.write(tmp_path, GOOD)
     (folder / name).unlink()
     fails(capsys, "vcasc", folder, f"{name} is missing")
+
+
+# RUNS AGAINST HAND FIGURES
+# Each fixture is an excerpt of a real run, whose command its first line names.
+
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def from_run(tmp_path, files):
+    """A run folder holding each fixture under its run's file name, label line dropped."""
+    folder = tmp_path / "run"
+    folder.mkdir(parents=True)
+    for name, fixture in files.items():
+        label, text = (FIXTURES / fixture).read_text().split("\n", 1)
+        assert label.startswith("* ") and "signoff sim" in label
+        (folder / name).write_text(text)
+    return folder
+
+
+def cost_run(tmp_path):
+    return from_run(tmp_path, {"run.log": "mirror_cost_sky130_tt_run.txt",
+                               "cells.spice": "mirror_cost_sky130_tt_cells.spice"})
+
+
+def vcasc_run(tmp_path):
+    return from_run(tmp_path, {"vcasc_sweep.txt": "mirror_vcasc_sky130_tt_sweep.txt",
+                               "vcasc_flat.txt": "mirror_vcasc_sky130_tt_flat.txt"})
+
+
+def test_cost_run_against_hand_figures(tmp_path):
+    folder = cost_run(tmp_path)
+    log = (folder / "run.log").read_text()
+
+    # one unit's current, 1 uA shared by twenty input units
+    assert studies.printed(log, "iout_rest") == pytest.approx(1e-6 / 20, rel=1e-3)
+
+    # 4 ms at a 1 us step cap, and a few more at the PWL corners
+    assert 4000 <= studies.printed(log, "points") <= 4100
+
+    # 23 rows (20 in, 1 out, 2 dummies) of fourteen series devices and a cascode
+    figures = studies.cost(folder, "mirror_1to20")
+    assert figures["devices"] == 23 * (14 + 1)
+    assert figures["seconds_per_ms"] == pytest.approx(7.84245 / 4, rel=1e-6)
+
+
+def test_vcasc_run_against_hand_figures(tmp_path):
+    folder = vcasc_run(tmp_path)
+    rows = studies.sweep_deviations(folder)
+
+    # equal terminal voltages give exactly one unit in twenty
+    for deviation, flat, v_in in rows.values():
+        assert flat == pytest.approx(1 / 20, rel=1e-6)
+
+    # at VCASC = 1.15 V the worst point is Vout = 0.8 V, 4.9940421066e-08 A against 5.0000000008e-08 A flat
+    assert rows[1.15][0] == pytest.approx(1 - 4.9940421066e-08 / 5.0000000008e-08, rel=1e-6)
+    assert rows[1.15][0] > studies.DEVIATION_LIMIT > rows[1.2][0]
+
+    # the excerpt ends inside the window, as the whole run did
+    figures, errors = studies.vcasc(folder)
+    assert figures == {"vcasc_low": 1.2, "v_in": pytest.approx(1.2455471336, abs=1e-9)}
+    assert len(errors) == 1 and errors[0].startswith("vcasc_high is not found")
+
+
+def test_runs_agree_at_vcasc_of_1v5(tmp_path):
+    log = (cost_run(tmp_path / "cost") / "run.log").read_text()
+    folder = vcasc_run(tmp_path / "vcasc")
+    sweep = studies.table(folder / "vcasc_sweep.txt", studies.COLUMNS)
+    flat = studies.table(folder / "vcasc_flat.txt", studies.COLUMNS)
+
+    # the transient's operating point and the DC sweep, both at VCASC = 1.5 V and OUT = 0.8 V
+    transient_in = float(re.search(r"^in\s+(\S+)$", log, re.MULTILINE).group(1))
+    assert transient_in == pytest.approx(next(row["v(in)"] for row in flat if row["v(vcasc)"] == 1.5), abs=1e-4)
+    current = next(row["i(vsense)"] for row in sweep if row["v(vcasc)"] == 1.5 and row["v(out)"] == 0.8)
+    assert studies.printed(log, "iout_rest") == pytest.approx(current, rel=1e-5)
