@@ -1,5 +1,3 @@
-"""Post steps of the study benches, run by signoff after each ngspice run of mirror_cost and mirror_vcasc."""
-
 import argparse
 import math
 import os
@@ -198,21 +196,35 @@ def window(deviation, limit=DEVIATION_LIMIT):
     return low, high
 
 
-def vcasc(folder):
-    """vcasc_low, vcasc_high and V(IN) at vcasc_low, with an error for each edge that the sweep does not reach."""
-    rows = sweep_deviations(folder)
+def vcasc(folder, supply):
+    """vcasc_low, vcasc_high and V(IN) at vcasc_low, with an error for each edge that the sweep does not reach.
+
+    VCASC cannot rise above the supply, so a window that holds up to the supply ends there (high_at_supply = 1)."""
+    if not 0 < supply < 10:
+        raise StudyError(f"supply {supply} V is not a supply")
+    swept = sweep_deviations(folder)
+    rows = {vcasc: row for vcasc, row in swept.items() if vcasc <= supply + 1e-9}
+    if not rows:
+        raise StudyError(f"the sweep starts above the {supply} V supply")
     low, high = window({vcasc: row[0] for vcasc, row in rows.items()})
 
     figures, errors = {}, []
-    ends = {"vcasc_low": (low, min(rows)), "vcasc_high": (high, max(rows))}
-    for name, (edge, end) in ends.items():
-        if edge is None:
-            errors.append(f"{name} is not found: the window reaches the end of the sweep at {end} V, "
-                          f"whose deviation is {rows[end][0]:.4%}")
-        else:
-            figures[name] = edge
+    top = max(rows)
+    if low is None:
+        errors.append(f"vcasc_low is not found: the window reaches the end of the sweep at {min(rows)} V, "
+                      f"whose deviation is {rows[min(rows)][0]:.4%}")
+    else:
+        figures["vcasc_low"] = low
+    if high is not None:
+        figures["vcasc_high"], figures["high_at_supply"] = high, 0
+    elif max(swept) >= supply - 1e-9:
+        figures["vcasc_high"], figures["high_at_supply"] = top, 1
+    else:
+        errors.append(f"vcasc_high is not found: the window reaches the end of the sweep at {top} V, "
+                      f"whose deviation is {rows[top][0]:.4%}")
     if low is not None:
         figures["v_in"] = rows[low][2]
+    figures["supply"] = supply
     return figures, errors
 
 
@@ -224,18 +236,22 @@ def main(arguments=None):
     cost_parser = commands.add_parser("cost", help="seconds of analysis per simulated ms, and MOS devices")
     cost_parser.add_argument("--cell", default="mirror_1to20")
     vcasc_parser = commands.add_parser("vcasc", help="cascode bias window of the mirror")
+    vcasc_parser.add_argument("--supply", default=os.environ.get("SIGNOFF_VDD"),
+                              help="V, the corner's supply (default $SIGNOFF_VDD)")
     for command in (cost_parser, vcasc_parser):
         command.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                              help="run folder (default $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
     if not options.folder:
         parser.error("give the run folder, or run under signoff, which sets SIGNOFF_DIR")
+    if options.study == "vcasc" and not options.supply:
+        parser.error("give --supply, or run under signoff, which sets SIGNOFF_VDD")
 
     try:
         if options.study == "cost":
             figures, errors = cost(options.folder, options.cell), []
         else:
-            figures, errors = vcasc(options.folder)
+            figures, errors = vcasc(options.folder, number(options.supply, "the supply"))
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

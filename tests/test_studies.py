@@ -25,7 +25,7 @@ def run_folder(tmp_path, log=None, netlist=None):
 
 def fails(capsys, study, folder, message):
     """The command exits 1 and names the cause; what it printed as figures is returned."""
-    assert studies.main([study, str(folder)]) == 1
+    assert studies.main([study, *(["--supply", "3.3"] if study == "vcasc" else []), str(folder)]) == 1
     output = capsys.readouterr()
     assert message in output.err
     return output.out
@@ -91,7 +91,7 @@ def test_missing_folder_fails(monkeypatch):
 # CASCODE WINDOW
 
 def window_of(tmp_path, deviations):
-    figures, errors = studies.vcasc(sweeps.write(tmp_path, deviations))
+    figures, errors = studies.vcasc(sweeps.write(tmp_path, deviations), 3.3)
     assert not errors
     return figures
 
@@ -105,7 +105,8 @@ def test_limit_is_one_part_in_a_thousand(tmp_path, inside, outside):
         1.15: (0, 0, inside),
         1.2: (0, 0, outside),
     })
-    assert figures == {"vcasc_low": 1.05, "vcasc_high": 1.15, "v_in": pytest.approx(sweeps.V_IN + 1.05e-3)}
+    assert figures == {"vcasc_low": 1.05, "vcasc_high": 1.15, "high_at_supply": 0, "v_in": pytest.approx(sweeps.V_IN + 1.05e-3),
+                       "supply": 3.3}
 
 
 @pytest.mark.parametrize("fractions", [(0.002, 0.0005, 0), (0, 0.0005, 0.002), (0.0005, -0.002, 0)])
@@ -141,13 +142,35 @@ def test_window_on_an_end_of_the_sweep_fails(tmp_path, capsys):
 
     out = fails(capsys, "vcasc", sweeps.write(tmp_path, {1.0: (0.0002,), 1.1: (0.0001,), 1.2: (0.002,)}),
                 "vcasc_low is not found")
-    assert out.splitlines() == ["vcasc_high = 1.1"]
+    assert out.splitlines() == ["vcasc_high = 1.1", "high_at_supply = 0", "supply = 3.3"]
 
 
 def test_good_window_prints_its_figures(tmp_path, capsys):
     folder = sweeps.write(tmp_path, GOOD)
+    assert studies.main(["vcasc", "--supply", "3.3", str(folder)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["vcasc_low = 1.1", "vcasc_high = 1.1", "high_at_supply = 0", "v_in = 1.2411",
+                                                    "supply = 3.3"]
+
+
+@pytest.mark.parametrize("supply, high, at_supply", [(1.3, 1.3, 1), (1.25, 1.2, 1), (1.35, 1.3, 1), (1.4, 1.3, 0)])
+def test_window_ends_at_the_supply(tmp_path, supply, high, at_supply):
+    # the point above the supply fails, but VCASC can never reach it
+    figures, errors = studies.vcasc(sweeps.write(tmp_path, {1.0: (0.002,), 1.1: (0.0001,), 1.2: (0.0002,), 1.3: (0.0003,),
+                                                            1.4: (0.002,)}), supply)
+    assert not errors
+    assert (figures["vcasc_low"], figures["vcasc_high"], figures["high_at_supply"]) == (1.1, high, at_supply)
+
+
+def test_vcasc_needs_a_supply(tmp_path, capsys, monkeypatch):
+    folder = sweeps.write(tmp_path, GOOD)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit):
+        studies.main(["vcasc", str(folder)])
+    monkeypatch.setenv("SIGNOFF_VDD", "2.7")
     assert studies.main(["vcasc", str(folder)]) == 0
-    assert capsys.readouterr().out.splitlines() == ["vcasc_low = 1.1", "vcasc_high = 1.1", "v_in = 1.2411"]
+    assert "supply = 2.7" in capsys.readouterr().out
+    for supply in ("0", "three", "0.9"):
+        assert studies.main(["vcasc", "--supply", supply, str(folder)]) == 1
 
 
 @pytest.mark.parametrize("name, edit, message", [
@@ -235,8 +258,8 @@ def test_vcasc_run_against_hand_figures(tmp_path):
     assert rows[1.15][0] > studies.DEVIATION_LIMIT > rows[1.2][0]
 
     # the excerpt ends inside the window, as the whole run did
-    figures, errors = studies.vcasc(folder)
-    assert figures == {"vcasc_low": 1.2, "v_in": pytest.approx(1.2455471336, abs=1e-9)}
+    figures, errors = studies.vcasc(folder, 3.3)
+    assert figures == {"vcasc_low": 1.2, "v_in": pytest.approx(1.2455471336, abs=1e-9), "supply": 3.3}
     assert len(errors) == 1 and errors[0].startswith("vcasc_high is not found")
 
 
