@@ -15,10 +15,10 @@ Eflat drive set in set 0
 .control
 set wr_vecnames
 set wr_singlescale
-dc vset 0.8 1.9 0.02 vcasc 0.8 3.6 0.05
+dc vset 0.8 1.9 0.02 vcasc 0.4 3.6 0.05
 wrdata vcasc_sweep.txt v(vcasc) v(out) i(vsense) i(vin) v(in)
 alter eflat gain=1
-dc vcasc 0.8 3.6 0.05
+dc vcasc 0.4 3.6 0.05
 wrdata vcasc_flat.txt v(vcasc) v(out) i(vsense) i(vin) v(in)
 rusage
 .endc
