@@ -108,3 +108,172 @@ chosen as the least area at the depth that SG13G2 needed, with 345 devices in ea
 126 to 400 um2 on SG13G2. The next deeper SKY130 unit, 7 x 1/19 um, would take 133 um2 for one more device per unit.
 
 The Monte Carlo of the extracted mirror is not run yet, so the sigmas above are hand figures only.
+
+Cascode bias
+------------
+
+VCASC sets the drain of each unit's stack, so it must be high enough to keep the stack saturated and low enough to
+keep the cascode device saturated at the lowest output voltage. The window below is the range of VCASC in which the
+ratio of ``mirror_1to20`` stays within 0.1 % of its flat value over Vout 0.8 to 1.9 V, with 1 uA into IN (50 nA a
+unit). The flat value is the ratio with OUT held at V(IN), where input and output units see the same terminal
+voltages. It came out at 1/20 within 2e-9 at every point. VCASC never exceeds the corner's supply, so a window that
+holds up to the supply ends there.
+
+The figures come from ``signoff sim signoff/channel_<kit>.toml mirror_vcasc --corner <corner>`` on the extracted
+mirror, at commit 418a21f. The bench sweeps VCASC from 0.4 to 3.6 V in 50 mV steps and Vout in 20 mV steps, and
+``python -m fieldsense.studies vcasc`` finds the window, so each edge is known to 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SKY130 window
+     - SKY130 V(IN)
+     - SG13G2 window
+     - SG13G2 V(IN)
+   * - tt
+     - 1.00 to 3.10 V
+     - 1.016 V
+     - 0.80 to 2.25 V
+     - 0.725 V
+   * - ss_cold
+     - 1.10 to 2.70 V (supply)
+     - 1.089 V
+     - 0.90 to 2.30 V
+     - 0.820 V
+   * - ss_hot
+     - 0.95 to 2.70 V (supply)
+     - 0.959 V
+     - 0.75 to 2.55 V
+     - 0.696 V
+   * - ff_cold
+     - 1.05 to 3.15 V
+     - 1.046 V
+     - 0.80 to 2.00 V
+     - 0.719 V
+   * - ff_hot
+     - 0.90 to 2.75 V
+     - 0.912 V
+     - 0.65 to 2.25 V
+     - 0.598 V
+
+The reference module must therefore deliver VCASC between 1.10 and 2.70 V on SKY130 and between 0.90 and 2.00 V on
+SG13G2 at every locked corner. The lower edge follows V(IN), which is the gate voltage of the stack, and lies about
+10 mV (SKY130) to 80 mV (SG13G2) above it at ss_cold. Below the window the stack is not saturated, and above it the
+cascodes are no longer saturated, so the stack drains follow Vout. On both sides the ratio rises with Vout and is
+worst at 1.9 V in the five sweeps we read just outside an edge (SG13G2 ss_cold at both edges and ff_cold at the upper
+one, SKY130 ss_cold at the lower and ff_hot at the upper). On SKY130 the slow corners'
+window ends at the 2.7 V supply.
+
+Cost of a conversion
+--------------------
+
+Every channel bench simulates both mirrors, so their device count sets the cost of a conversion. We time a 4 ms
+transient of the extracted ``mirror_1to20`` with ``benches/mirror_cost.sp``. It holds 1 uA into IN and VCASC at
+1.5 V and drives OUT through one conversion of Vc (rest at 0.8 V, charge to 1.6 V while SW is high, discharge at the
+Ims rate), with the 1 kHz SW edges as breakpoints. The step cap is 1 us or 2 us with ngspice's error control, as the
+channel benches will use. ``python -m fieldsense.studies cost`` divides ngspice's analysis time by the simulated
+milliseconds.
+
+The figures come from ``signoff sim signoff/channel_<kit>.toml mirror_cost --corner tt --at tmax=<cap>`` at commit
+418a21f, one ngspice thread, run one after another on this 8-core machine while two other ngspice runs shared it.
+Repeated runs of the same deck differ by up to 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - devices in the extracted mirror
+     - 161
+     - 253
+   * - s per simulated ms, 1 us cap
+     - 0.94
+     - 2.79
+   * - s per simulated ms, 2 us cap
+     - 0.40
+     - 1.57
+
+CI estimate
+~~~~~~~~~~~
+
+We take the channel as both 1:20 mirrors and about 100 other devices, with the PMOS mirror of the V-I converter
+counted at the NMOS mirror's device count, and scale the cost per device from the mirror. One kit's CI holds about
+205 conversions of 4 ms (architecture, Budgets). Model loading, build, DRC, LVS and extraction come on top. Today's
+CI run without any bench takes about 3.5 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - channel devices
+     - 422
+     - 606
+   * - s per conversion, 1 us cap
+     - 9.9
+     - 26.7
+   * - s per conversion, 2 us cap
+     - 4.2
+     - 15.1
+   * - core-seconds per kit, 1 us cap
+     - 2,020
+     - 5,470
+   * - core-seconds per kit, 2 us cap
+     - 870
+     - 3,100
+
+For both kits the benches take 7,500 core-seconds at the 1 us cap, which is 16 minutes on 8 cores and 62 minutes on
+2 cores, past the 60 minute budget before anything else runs. At the 2 us cap they take 4,000 core-seconds, which is
+8 minutes on 8 cores and 33 minutes on 2 cores. SG13G2 costs three quarters of it, because its PSP devices cost two to
+two and a half times as much each and its unit holds ten devices against six.
+
+Levers tried on SG13G2
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below was built with the named change to ``fieldsense/cells.py`` (not committed), extracted with
+``signoff extract`` and timed with the same ``mirror_cost`` run as above, from commit 3206a93, in the same sequence
+as the table above. The channel cost scales the mirror as in the CI estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - unit
+     - mirror devices
+     - s/ms, 1 us and 2 us cap
+     - s per conversion, 1 us and 2 us cap
+     - cost elsewhere
+   * - as built (20 inputs, target 0.4 %)
+     - 10 x 4/10 um
+     - 253
+     - 2.79 and 1.57
+     - 26.7 and 15.1
+     -
+   * - ratio target 0.5 %
+     - 8 x 4/10 um
+     - 207
+     - 2.00 and 1.58
+     - 19.8 and 15.7
+     - hand sigma 0.48 % a mirror, and the slope budget rises from 0.84 % to 0.92 % of the 1.0 % at 1 sigma
+   * - 10 input units of 100 nA, target 0.4 %
+     - 8 x 4/10 um
+     - 117
+     - 1.10 and 0.64
+     - 12.6 and 7.3
+     - k and kms become 1/10, so Icp and Cp double (about 90 pF, 0.05 mm2 more on SG13G2)
+   * - 10 input units, target 0.5 %
+     - 6 x 4/10 um
+     - 91
+     - 0.96 and 0.56
+     - 11.9 and 7.0
+     - both of the above
+
+The 2 us run of the 0.5 % attempt is no faster than the unit as built, which is within the spread of repeated runs.
+No attempt brings SG13G2 to the 6 s per conversion of review finding R8. The step cap is the lever we take. At 2 us
+both kits fit the 60 minute budget on 2 cores with the units as built, and the other levers would cost Cp area or MC
+margin. Finding C5 in the design review records this, and the width comparison against a 0.1 us run, which the
+architecture asks for once outside CI, decides whether the 2 us cap holds.
+

@@ -166,3 +166,32 @@ The others bind parts not built yet.
 
 The same review found no fault in the bench switch's own charge and leakage, in the window for the longest pulse,
 or in the headroom, gate voltage and input-node pole of the mirror unit at ss, -40 C, 2.7 V.
+
+Per-kit units and the cost of a conversion
+------------------------------------------
+
+The mirror unit is now sized per kit as the fewest devices in series that meet the ratio target, because the
+device count sets the cost of every channel bench. The cost was then measured on the extracted mirror. C5 is that
+measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - C5
+     - At the 1 us step cap the SG13G2 channel costs about 27 s per conversion by estimate (606 devices at the
+       extracted mirror's 11 ms per device and simulated ms), so its 205 conversions take 5,470 core-seconds, and
+       the benches of both kits take 62 minutes on 2 cores against the 60 minute CI budget, before build and
+       sign-off. SKY130 costs 9.9 s per conversion. Neither kit meets R8's 6 s at 1 us, and no lever meets it on
+       SG13G2 (fewer input units and a 0.5 % target reach 7.0 s at 2 us, at the cost of twice the Cp area).
+     - The channel benches use the 2 us step cap, which R8 allows. Both kits then take 33 minutes on 2 cores. The
+       units stay at the 0.4 % target with 20 input units. The other levers are recorded with their figures in
+       ``doc/design.rst``.
+     - ``signoff sim signoff/channel_<kit>.toml mirror_cost --corner tt --at tmax=2u`` (``benches/mirror_cost.sp``)
+       gives the cost per simulated ms. The comparison of widths at 2 us against 0.1 us, once outside CI, comes with
+       the channel benches (``channel_sky130:spec:slope*``).
+
