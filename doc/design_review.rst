@@ -47,7 +47,7 @@ First review
    * - R5
      - 1:20 mirrors of 2/10 units miss their 0.5 % mismatch budget five times over.
      - serious
-     - Units are sized from the kits' mismatch constants, as long narrow series stacks.
+     - Units are sized from the kits' mismatch constants, as series stacks of long devices.
      - In part. ``fieldsense/sizing.py`` sizes the unit of ``mirror_1to20`` from the kit's threshold mismatch and
        an EKV model, and ``tests/test_sizing.py`` compares that model with ngspice at one point of each device and
        on the stacked unit (finding C2 below). The Monte Carlo of the extracted mirror is not built yet (the
@@ -67,7 +67,8 @@ First review
      - At a 0.1 us step cap, 410 conversions take 5.8 h on two cores.
      - serious
      - Benches use a 1 to 2 us step cap with error control, and one conversion must cost 6 s or less.
-     - Not built yet. The cost of a conversion is measured with the channel.
+     - In part. The cost per simulated ms of the extracted mirror is measured (``benches/mirror_cost.sp``), and the
+       channel's cost is estimated from it (finding C5 below). The channel's own cost is measured when it exists.
    * - R9
      - The benches hold 19 or more conversions per corner, not 15.
      - minor
