@@ -3,6 +3,7 @@ import pytest
 from cases import drawn
 from conftest import built
 from fieldsense import abstract, cells, tech
+from fieldsense.tech.common import KitError
 
 SKY130 = tech.load("sky130")
 
@@ -51,3 +52,16 @@ def test_generated_devices_read_back(kit):
         assert s[2] < d[0], name
         assert g[1] >= device.diff[3], name
         assert device.sd_pitch > l * 1000, name
+
+
+def test_readers_dispatch_by_kind(tmp_path):
+    path = drawn.mos(tmp_path / "dev.gds")
+    assert abstract.read(SKY130, "nhv", path, "dev") == abstract.read_mos(SKY130, path, "dev")
+    with pytest.raises(abstract.AbstractError, match="no abstract reader for a rpoly"):
+        abstract.read(SKY130, "rpoly", path, "dev")
+
+
+def test_undrawn_kind_is_refused_before_any_tool_runs(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(KitError, match="draws no rpoly device yet"):
+        kit.generate_devices([("rpoly", 2.85, 10.0)], tmp_path)

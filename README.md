@@ -28,8 +28,9 @@ them beside it.
 
 | folder | contents |
 |---|---|
-| fieldsense/ | kit modules (tech/), device abstracts, the laygo2 canvas, primitives, test cells, topology, sizing, checks |
+| fieldsense/ | kit modules (tech/), device abstracts, the laygo2 canvas, primitives, test cells, topology, sizing, checks, study post steps |
 | netlists/ | kit-neutral SPICE of each cell, written by `make netlists` from fieldsense/cells.py |
+| benches/ | ngspice decks with a title line, as signoff reads them: the sizing tests' decks and the mirror studies |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, layout notes and the design review |
 | tests/ | pytest; cases/ holds our own test inputs, faults/ the planted faults |
@@ -37,3 +38,11 @@ them beside it.
 Each cell's layout and its kit netlist come from one description: the primitive that draws the layout also writes
 the kit-neutral netlist, `make` refuses to build when netlists/ differs from it, and the kit netlist that LVS reads
 is written from netlists/.
+
+## Studies
+
+The mirror studies are [[bench]] entries of the signoff configurations that no [[spec]] row reads, so CI never runs
+them. `signoff sim signoff/channel_<kit>.toml mirror_cost --corner tt --at tmax=2u` times a 4 ms transient of the
+extracted mirror, and `signoff sim signoff/channel_<kit>.toml mirror_vcasc --corner ss_cold` finds its cascode bias
+window. doc/design.rst gives their figures.
+
