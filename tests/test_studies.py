@@ -8,6 +8,7 @@ from cases import sweeps
 from fieldsense import studies
 
 CASES = Path(__file__).parent / "cases" / "studies"
+CASE_FILES = {"run.log": "run_log.txt", "cells.spice": "cells.spice"}   # kept under names that .gitignore passes
 GOOD = {1.0: (0.002,), 1.1: (0.0001,), 1.2: (0.003,)}
 
 
@@ -17,7 +18,7 @@ def run_folder(tmp_path, log=None, netlist=None):
     folder.mkdir()
     for name, text in (("run.log", log), ("cells.spice", netlist)):
         if text is None:
-            shutil.copy(CASES / name, folder / name)
+            shutil.copy(CASES / CASE_FILES[name], folder / name)
         else:
             (folder / name).write_text(text)
     return folder
@@ -57,7 +58,7 @@ def test_devices_count_through_the_hierarchy():
     (("span_ms = 4", "span_ms = inf"), "span_ms is inf"),
 ])
 def test_garbled_log_fails(tmp_path, capsys, edit, message):
-    log = (CASES / "run.log").read_text()
+    log = (CASES / CASE_FILES["run.log"]).read_text()
     assert edit[0] in log
     out = fails(capsys, "cost", run_folder(tmp_path, log=log.replace(*edit)), message)
     assert out == ""
