@@ -2,6 +2,9 @@ mirror_1to20 driven like Vc over one conversion of the channel
 * step cap, 2u with signoff sim --at tmax=2u
 .param tmax=1u
 
+* KLU, because the default sparse solver spends most of a cold SG13G2 run refactoring the matrix
+.option klu
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iin vdd in 1u
