@@ -107,7 +107,12 @@ chosen as the least area at the depth that SG13G2 needed, with 345 devices in ea
 11,441 um2. The wider units cost area in both kits. Gate area per unit rises from 140 to 360 um2 on SKY130 and from
 126 to 400 um2 on SG13G2. The next deeper SKY130 unit, 7 x 1/19 um, would take 133 um2 for one more device per unit.
 
-The Monte Carlo of the extracted mirror is not run yet, so the sigmas above are hand figures only.
+The review of this change ran its own Monte Carlo of the extracted mirror at tt, with the output held at V(IN),
+from decks that the repository does not keep. It gave 0.389 % on SKY130 (seeds 1 to 200, tt_mm) and 0.373 % on
+SG13G2 (seeds 1 to 200, mos_tt_mismatch), against 0.394 % and 0.399 % by hand. Seeds 1 to 30 alone gave 0.498 % and
+0.329 %, which shows the scatter of a 30-sample estimate (R7). Because gm/Id rises at -40 C, the same units spread
+by about 0.48 % (SKY130) and 0.42 % (SG13G2) at the cold corners by hand, though the locked Monte Carlo row runs at
+tt only. The Monte Carlo bench of the project comes with the characterisation of the library.
 
 Cascode bias
 ------------
@@ -175,33 +180,71 @@ Ims rate), with the 1 kHz SW edges as breakpoints. The step cap is 1 us or 2 us 
 channel benches will use. ``python -m fieldsense.studies cost`` divides ngspice's analysis time by the simulated
 milliseconds.
 
-The figures come from ``signoff sim signoff/channel_<kit>.toml mirror_cost --corner tt --at tmax=<cap>`` at commit
-418a21f, one ngspice thread, run one after another on this 8-core machine while two other ngspice runs shared it.
-Repeated runs of the same deck differ by up to 20 %.
+With ngspice's default sparse solver a cold SG13G2 run costs about 13 times a warm one, because most of its time
+goes into refactoring the matrix. KLU removes that, so the cost bench solves with ``.option klu``, and the channel
+benches must do the same.
+
+The figures below are seconds of analysis per simulated millisecond, from
+``signoff sim signoff/channel_<kit>.toml mirror_cost --corner <corner> --at tmax=<cap>``, one ngspice thread, three
+runs at a time on this 8-core machine. The default-solver runs are at commit 984670e and the KLU runs at commit
+c866686 (the same deck with ``.option klu``). Repeated runs of one deck differ by up to 20 %, and more when the
+machine is busy (the SKY130 tt run at 2 us reads 0.54 against 0.34 to 0.37 at every other corner). The extracted
+mirror holds 161 devices on SKY130 and 253 on SG13G2.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - SKY130
-     - SG13G2
-   * - devices in the extracted mirror
-     - 161
-     - 253
-   * - s per simulated ms, 1 us cap
-     - 0.94
-     - 2.79
-   * - s per simulated ms, 2 us cap
-     - 0.40
-     - 1.57
+   * - corner
+     - SKY130 default, 2 us
+     - SKY130 KLU, 1 us
+     - SKY130 KLU, 2 us
+     - SG13G2 default, 2 us
+     - SG13G2 KLU, 1 us
+     - SG13G2 KLU, 2 us
+   * - tt
+     - 0.37
+     - 0.68
+     - 0.54
+     - 1.44
+     - 2.47
+     - 1.66
+   * - ss_cold
+     - 0.36
+     - 0.72
+     - 0.34
+     - 19.95
+     - 3.11
+     - 1.58
+   * - ss_hot
+     - 0.35
+     - 0.65
+     - 0.34
+     - 1.47
+     - 2.67
+     - 1.38
+   * - ff_cold
+     - 0.42
+     - 0.91
+     - 0.34
+     - 17.78
+     - 2.43
+     - 1.19
+   * - ff_hot
+     - 0.38
+     - 0.66
+     - 0.34
+     - 1.41
+     - 2.66
+     - 1.22
 
 CI estimate
 ~~~~~~~~~~~
 
 We take the channel as both 1:20 mirrors and about 100 other devices, with the PMOS mirror of the V-I converter
-counted at the NMOS mirror's device count, and scale the cost per device from the mirror. One kit's CI holds about
-205 conversions of 4 ms (architecture, Budgets). Model loading, build, DRC, LVS and extraction come on top. Today's
-CI run without any bench takes about 3.5 minutes on 8 cores.
+counted at the NMOS mirror's device count, and scale the cost per device from the mirror at the kit's slowest corner
+above. One kit's CI holds about 205 conversions of 4 ms (architecture, Budgets), 57 of them at -40 C. Model
+loading, build, DRC, LVS and extraction come on top. Today's CI run without any bench takes about 4 minutes on
+8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -212,30 +255,32 @@ CI run without any bench takes about 3.5 minutes on 8 cores.
    * - channel devices
      - 422
      - 606
-   * - s per conversion, 1 us cap
-     - 9.9
-     - 26.7
-   * - s per conversion, 2 us cap
-     - 4.2
-     - 15.1
-   * - core-seconds per kit, 1 us cap
-     - 2,020
-     - 5,470
-   * - core-seconds per kit, 2 us cap
-     - 870
-     - 3,100
+   * - s per conversion, KLU, 1 us cap
+     - 9.6
+     - 29.7
+   * - s per conversion, KLU, 2 us cap
+     - 5.6
+     - 15.9
+   * - core-seconds per kit, KLU, 1 us cap
+     - 1,960
+     - 6,100
+   * - core-seconds per kit, KLU, 2 us cap
+     - 1,150
+     - 3,250
 
-For both kits the benches take 7,500 core-seconds at the 1 us cap, which is 16 minutes on 8 cores and 62 minutes on
-2 cores, past the 60 minute budget before anything else runs. At the 2 us cap they take 4,000 core-seconds, which is
-8 minutes on 8 cores and 33 minutes on 2 cores. SG13G2 costs three quarters of it, because its PSP devices cost two to
-two and a half times as much each and its unit holds ten devices against six.
+With KLU and the 1 us cap the benches of both kits take 8,060 core-seconds, which is 17 minutes on 8 cores and
+67 minutes on 2 cores, past the 60 minute budget before anything else runs. With KLU and the 2 us cap they take
+4,400 core-seconds, which is 9 minutes on 8 cores and 37 minutes on 2 cores. With the default solver the 57 cold
+SG13G2 conversions alone would cost about 190 s each at 2 us, and SG13G2 about 13,000 core-seconds in all. SG13G2
+costs three quarters of the budget, because its PSP devices cost two to three times as much each and its unit holds
+ten devices against six.
 
 Levers tried on SG13G2
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Each attempt below was built with the named change to ``fieldsense/cells.py`` (not committed), extracted with
-``signoff extract`` and timed with the same ``mirror_cost`` run as above, from commit 3206a93, in the same sequence
-as the table above. The channel cost scales the mirror as in the CI estimate.
+``signoff extract`` and timed at tt with the default solver, from commit 3206a93, in one sequence with the unit as
+built at commit 418a21f. The channel cost scales the mirror as in the CI estimate.
 
 .. list-table::
    :header-rows: 1
@@ -270,10 +315,15 @@ as the table above. The channel cost scales the mirror as in the CI estimate.
      - 0.96 and 0.56
      - 11.9 and 7.0
      - both of the above
+   * - KLU at the cold corners (table above)
+     - 10 x 4/10 um
+     - 253
+     - 3.11 and 1.58 at ss_cold, against 19.95 at 2 us with the default solver
+     - 29.7 and 15.9
+     - none
 
 The 2 us run of the 0.5 % attempt is no faster than the unit as built, which is within the spread of repeated runs.
-No attempt brings SG13G2 to the 6 s per conversion of review finding R8. The step cap is the lever we take. At 2 us
-both kits fit the 60 minute budget on 2 cores with the units as built, and the other levers would cost Cp area or MC
+No attempt brings SG13G2 to the 6 s per conversion of review finding R8. We take KLU and the 2 us step cap. Both kits
+then fit the 60 minute budget on 2 cores with the units as built, and the other levers would cost Cp area or MC
 margin. Finding C5 in the design review records this, and the width comparison against a 0.1 us run, which the
 architecture asks for once outside CI, decides whether the 2 us cap holds.
-

@@ -172,8 +172,9 @@ Per-kit units and the cost of a conversion
 ------------------------------------------
 
 The mirror unit is now sized per kit as the fewest devices in series that meet the ratio target, because the
-device count sets the cost of every channel bench. The cost was then measured on the extracted mirror. C5 is that
-measurement.
+device count sets the cost of every channel bench. The change was reviewed like the plan, working cases with ngspice
+on the extracted mirror at the locked corners, and its cost was measured with the study bench. Figures marked as the
+review's come from its own decks, which the repository does not keep.
 
 .. list-table::
    :header-rows: 1
@@ -184,15 +185,58 @@ measurement.
      - fix
      - covered by
    * - C5
-     - At the 1 us step cap the SG13G2 channel costs about 27 s per conversion by estimate (606 devices at the
-       extracted mirror's 11 ms per device and simulated ms), so its 205 conversions take 5,470 core-seconds, and
-       the benches of both kits take 62 minutes on 2 cores against the 60 minute CI budget, before build and
-       sign-off. SKY130 costs 9.9 s per conversion. Neither kit meets R8's 6 s at 1 us, and no lever meets it on
-       SG13G2 (fewer input units and a 0.5 % target reach 7.0 s at 2 us, at the cost of twice the Cp area).
-     - The channel benches use the 2 us step cap, which R8 allows. Both kits then take 33 minutes on 2 cores. The
-       units stay at the 0.4 % target with 20 input units. The other levers are recorded with their figures in
-       ``doc/design.rst``.
-     - ``signoff sim signoff/channel_<kit>.toml mirror_cost --corner tt --at tmax=2u`` (``benches/mirror_cost.sp``)
-       gives the cost per simulated ms. The comparison of widths at 2 us against 0.1 us, once outside CI, comes with
-       the channel benches (``channel_sky130:spec:slope*``).
+     - With ngspice's default solver the extracted SG13G2 mirror costs 20 s per simulated ms at ss_cold and 18 s at
+       ff_cold (1.4 s at tt), because the sparse solver spends most of a cold run refactoring the matrix. The 57 cold
+       conversions of one SG13G2 CI run would then take about 190 s each, and SG13G2 alone about 13,000
+       core-seconds against 7,200 for both kits on 2 cores. With KLU at the 1 us cap both kits still take 67 minutes
+       on 2 cores. No lever brings SG13G2 to R8's 6 s per conversion (fewer input units and a 0.5 % target reach
+       7.0 s at 2 us, at the cost of twice the Cp area).
+     - Channel benches solve with ``.option klu`` and use the 2 us step cap, which R8 allows. Both kits then take
+       37 minutes on 2 cores by estimate. The units stay at the 0.4 % target with 20 input units. The other levers
+       are recorded with their figures in ``doc/design.rst``.
+     - ``signoff sim signoff/channel_<kit>.toml mirror_cost --corner <corner> --at tmax=2u``
+       (``benches/mirror_cost.sp``) at every locked corner. The comparison of widths at 2 us against 0.1 us, once
+       outside CI, comes with the channel benches (``channel_sky130:spec:slope*``).
+   * - C6
+     - The ratio holds within 0.1 % far above the point where the input cascode leaves saturation, because the
+       long stack alone holds it. Judged by the input cascode's own saturation, SG13G2 needs a fixed VCASC of 0.86
+       to 0.96 V at every corner (V(IN) is 0.60 V at ff_hot), and the 1.5 V that the plan's first mirror used puts
+       that cascode in triode at four of the five corners (review's figures).
+     - The reference module derives VCASC from a replica that tracks V(IN), about V(IN) + 0.2 V on SG13G2. On SKY130
+       a fixed 1.4 V keeps both cascodes saturated at every corner. ``doc/design.rst`` gives the ratio window as
+       well.
+     - The ratio window: ``signoff sim signoff/channel_<kit>.toml mirror_vcasc --corner <corner>``. The reference
+       module's VCASC is not built yet (``channel_sky130:spec:slope*``).
+   * - C7
+     - Used at the V-I converter's currents, the unit's gate node (11 to 19 pF) settles to 0.01 % in up to 60 us
+       after a step from 70 to 10 nA a unit, at ff_hot (review's figures). A current that changes at the start of
+       the 0.5 ms charge moves the width by about 4.5 us, 0.75 % FS against the 0.1 % FS INL limit.
+     - The V-I current must be settled before the SW rise that starts the charge, so Vsen and the pixel row change
+       while RESET is low, at least 80 us before RESET rises (60 us for the mirror and 20 us for the pixel).
+     - Not built yet: the transfer bench's INL (``channel_sky130:spec:inl*``) and the datasheet's timing
+       (``unbuilt:view:datasheet``).
+   * - C8
+     - The wider units cost area. The SG13G2 mirror alone takes 0.018 mm2 against the 0.013 mm2 that the
+       architecture plans for all mirrors, and the SKY130 channel estimate rises from 0.092 to 0.098 mm2 before the
+       bandgap, comparator, logic and rings, or 0.103 mm2 with a second mirror of this unit, against the 0.1 mm2
+       stretch row.
+     - The area is the price of the cost budget, and the channel area row is a stretch row. Joining the internal
+       nodes of the 20 input stacks, so that they extract as parallel devices, would free the unit to be sized for
+       area again. Whether signoff's extraction would merge them was not checked, and today's extracted netlist
+       lists every device, dummies included.
+     - Not built yet: the area table of the hand analysis (``unbuilt:study:hand_analysis``).
 
+The review found these cases held at every locked corner, on the extracted mirror.
+
+- Headroom: with VCASC at 1.4 V (SKY130) or 0.9 V (SG13G2) the ratio holds within 0.1 % down to Vout 0.50 V and
+  0.31 V at the worst corner, so at least 0.3 V stays below the falling trip near 0.8 V.
+- Range: over 41.7 to 62.5 nA a unit (VBG/R2 with R2 within 20 %) the ratio moves by 0.003 %, and over 10 to 70 nA
+  by 0.019 % (SKY130) and 0.012 % (SG13G2).
+- Dynamics: the gate node is 11.5 pF (SKY130) and 17 to 19 pF (SG13G2), with time constants of 2.0 and 2.3 us at
+  the slowest corner. Start-up from V(IN) = 0 V settles to 0.01 % in 30 us or less, inside the 200 us reset
+  sequence.
+- A 50 mV step on OUT injects 0.13 to 0.26 fC, about 0.006 mV on Cp, and the current recovers in under 0.1 us.
+- Leakage of the output at 125 C is 32 pA (SKY130) and 2.5 pA (SG13G2) at most. Between phases OUT sits on the
+  dummy node, so it does not reach Cp.
+- Matching: 0.389 % (SKY130) and 0.373 % (SG13G2) over seeds 1 to 200, against 0.394 % and 0.399 % by hand, and
+  within the 0.5 % budget of each mirror.
