@@ -162,8 +162,11 @@ mirror, at commit 418a21f. The bench sweeps VCASC from 0.4 to 3.6 V in 50 mV ste
      - 0.65 to 2.25 V
      - 0.598 V
 
-The reference module must therefore deliver VCASC between 1.10 and 2.70 V on SKY130 and between 0.90 and 2.00 V on
-SG13G2 at every locked corner. The lower edge follows V(IN), which is the gate voltage of the stack, and lies about
+By the ratio alone, the reference module must deliver VCASC between 1.10 and 2.70 V on SKY130 and between 0.90 and
+2.00 V on SG13G2 at every locked corner. The ratio holds well past the point where the input cascode leaves
+saturation, because the long stack alone holds it. Keeping both cascodes saturated at every corner narrows the
+window to 1.06 to 1.70 V on SKY130 and 0.86 to 0.96 V on SG13G2 (the design review's figures, finding C6), so the
+reference module derives VCASC from a replica that tracks V(IN). The lower edge follows V(IN), which is the gate voltage of the stack, and lies about
 10 mV (SKY130) to 80 mV (SG13G2) above it at ss_cold. Below the window the stack is not saturated, and above it the
 cascodes are no longer saturated, so the stack drains follow Vout. On both sides the ratio rises with Vout and is
 worst at 1.9 V in the five sweeps we read just outside an edge (SG13G2 ss_cold at both edges and ff_cold at the upper
