@@ -98,7 +98,7 @@ class Circuit:
         devices = []
         for element in subckt.elements:
             if element.master in TERMINALS:
-                for device, device_nets, params in devices_of(element, sizes or {}, subckt.name):
+                for device, device_nets, params in devices_of(element, sizes or {}, subckt):
                     connected = (mapping.get(net, f"{prefix}{net}") for net in device_nets)
                     devices.append((prefix + device, element.master, dict(zip(TERMINALS[element.master], connected)), params))
             elif element.master in self.subckts:
@@ -109,9 +109,9 @@ class Circuit:
         return devices
 
 
-def devices_of(element, sizes, where):
-    """(name, nets, params) of each device that a device element stands for: one, or a stack written out."""
-    where = f"{where}: x{element.name}"
+def devices_of(element, sizes, subckt):
+    """(name, nets, params) of each device that a device element of subckt stands for: one, or a stack written out."""
+    where = f"{subckt.name}: x{element.name}"
     if len(element.nets) != len(TERMINALS[element.master]):
         raise TopologyError(f"{where} has {len(element.nets)} terminals, a {element.master} has {len(TERMINALS[element.master])}")
     params = dict(element.params)
@@ -126,8 +126,9 @@ def devices_of(element, sizes, where):
 
     # A stack whose two ends are one net is a dummy, shorted along its length as it is drawn.
     inner = [drain if drain == source else f"{element.name}_{k}" for k in range(1, int(count))]
-    if set(inner) & {gate, body} - {drain}:
-        raise TopologyError(f"{where}: an inner node of the stack clashes with a terminal")
+    taken = {net for other in subckt.elements for net in other.nets} | set(subckt.ports)
+    if drain != source and taken & set(inner):
+        raise TopologyError(f"{where}: the stack's inner node {sorted(taken & set(inner))[0]} is a net of {subckt.name}")
     nodes = [source, *inner, drain]
     return [(f"{element.name}_{k + 1}", (nodes[k + 1], gate, nodes[k], body), params) for k in range(int(count))]
 
@@ -222,7 +223,7 @@ def kit_netlist(circuit, kit, title, sizes=None):
             if element.master in TERMINALS:
                 if element.master not in kit.DEVICES:
                     raise TopologyError(f"{subckt.name}: kit {kit.NAME} has no device kind {element.master}")
-                for name, nets, params in devices_of(element, sizes, subckt.name):
+                for name, nets, params in devices_of(element, sizes, subckt):
                     values = {key: f"{_number(_value(value, sizes, f'{subckt.name}: x{name}'))}{kit.SIZE_SUFFIX}"
                               for key, value in params.items()}
                     lines.append(Element(name, nets, kit.DEVICES[element.master].model).line(params=values))

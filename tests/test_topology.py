@@ -117,6 +117,8 @@ def test_resistor_has_two_ends_and_a_body(name, line):
 
 
 @pytest.mark.parametrize("text, message", [
+    (".subckt a x m_1\nxm x x m_1 m_1 nhv w=1 l=1 stack=3\n.ends\n", "inner node m_1 is a net of a"),
+    (".subckt a x y\nxm x x y y nhv w=1 l=1 stack=2\nxn m_1 x y y nhv w=1 l=1\n.ends\n", "inner node m_1 is a net of a"),
     (".subckt a x y\nxr x y rpoly w=1 l=1\n.ends\n", "has 2 terminals, a rpoly has 3"),
     (".subckt a x y\nxr x y 0 rpoly w=1 l=1 stack=2\n.ends\n", "cannot be stacked"),
     (".subckt a x y\nxm x x y nhv w=1 l=1\n.ends\n", "has 3 terminals, a nhv has 4"),
