@@ -12,18 +12,58 @@ unit is a stack of S devices of W/L in series. For a mirror of N input units to 
    \sigma = \sqrt{\sum_{k=1}^{S} w_k^2} \; \frac{A_{VT}}{\sqrt{WL}} \; \sqrt{1 + 1/N}
 
 with A_VT the threshold mismatch of one device and w_k the relative change of the unit's current for a threshold
-shift of device k. In a saturated stack the drain-end device, with the least inversion charge, weighs five to six
+shift of device k. In a saturated stack the drain-end device, with the least inversion charge, weighs about three
 times the source-end one, so the unit matches like fewer devices than it holds. The weights sum to the
 stack's gm/Id, and for a single device the formula is the usual gm/Id times A_VT over the root of the area.
 
-``fieldsense/sizing.py`` takes the weights from an EKV model whose slope factor and specific current fit two ngspice
-points at 50 nA, tt, 27 C: a diode-connected 5/20 device and a stack of twelve long devices like the mirror unit's.
-It picks the unit of least gate area that meets 0.4 %, under the 0.5 % budget of each mirror. Both kits share one
-topology, so the stack of fourteen devices is set by SG13G2, whose models end at 10 um.
+``fieldsense/sizing.py`` takes the weights from an EKV model and picks, for each kit, the unit of the fewest devices
+in series whose ratio sigma meets 0.4 %, under the 0.5 % budget of each mirror, and of those the unit of least gate
+area. Depth comes before area because every channel bench simulates each device of both mirrors, so the stack
+depth sets the simulation cost of a conversion. Widths run from 1 to 5 um and lengths up to the longest that the
+models take. The depth is a size of the unit subcircuit, written ``stack={mirror_stack}`` in the kit-neutral
+netlist and written out as devices in series in each kit netlist, so both kits keep one topology and one placement.
 
-The figures below are hand figures from ``fieldsense/sizing.py`` for the 50 nA unit of ``mirror_1to20``, the
-ngspice figures of ``tests/test_sizing.py::test_stack_weights_against_ngspice`` (1 mV gate offsets at tt, 27 C), and
-cell areas from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex``, all at commit ebbaa3e.
+The SKY130 length limit is 20 um. The combined models under ``libs.tech/combined``, which signoff simulates, bin
+nfet_g5v0d10v5 and pfet_g5v0d10v5 only up to 20.2 um, and a 50 or 100 um device stops ngspice with "could not find a
+valid modelname". The discrete model files under ``libs.tech/ngspice`` do bin lengths up to 100 um, but we size to
+the models that sign-off uses. SG13G2's hv PSP models are used up to 10 um.
+
+EKV fit
+~~~~~~~
+
+The slope factor and the specific current per square of each kind are fitted to two gm/Id points of ngspice at
+50 nA, tt, 27 C. The first is a diode-connected 5/20 device, the second a stack of twelve long nhv devices. On
+SG13G2 the 5/20 point lies past the models' 10 um, but two 5/10 devices in series sit within 3 mV of the same gate
+voltage. The phv slope factor of SG13G2 is 1 + gmb/gm at the first point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fit point
+     - SKY130
+     - SG13G2
+   * - 5/20 nhv, diode
+     - 17.2 /V
+     - 17.6 /V
+   * - 5/20 phv, diode
+     - 14.4 /V
+     - 12.7 /V
+   * - twelve nhv in series
+     - 4.67 /V (1/11 um each)
+     - 5.29 /V (1/10 um each)
+   * - slope factor nhv, phv
+     - 1.41, 1.35
+     - 1.43, 1.49
+   * - specific current per square nhv, phv
+     - 192 nA, 80 nA
+     - 231 nA, 74 nA
+
+Units
+~~~~~
+
+The hand figures below come from ``fieldsense/sizing.py``. The ngspice weights come from ``benches/stack_weights.sp``
+as ``tests/test_sizing.py::test_stack_weights_against_ngspice`` runs it (1 mV gate offsets at tt, 27 C). Device
+counts and areas come from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex`` at commit 269f075.
 
 .. list-table::
    :header-rows: 1
@@ -35,23 +75,26 @@ cell areas from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex``, a
      - 8.2 mV um
      - 7.0 mV um
    * - unit
-     - 14 x 1/10 um, cascode 1/2 um
-     - 14 x 1/9 um, cascode 1/2 um
+     - 6 x 3/20 um, cascode 3/2 um
+     - 10 x 4/10 um, cascode 4/2 um
    * - weight of the source-end device, hand and ngspice
-     - 0.167 and 0.177 /V
-     - 0.193 and 0.223 /V
+     - 0.81 and 0.88 /V
+     - 0.68 and 0.66 /V
    * - weight of the drain-end device, hand and ngspice
-     - 0.97 and 0.88 /V
-     - 1.04 and 0.99 /V
+     - 2.54 and 2.38 /V
+     - 1.92 and 2.02 /V
    * - gm/Id of the stack, hand and ngspice
-     - 4.53 and 4.54 /V
-     - 5.15 and 5.19 /V
+     - 8.17 and 8.20 /V
+     - 10.50 and 9.96 /V
    * - ratio sigma, hand
-     - 0.38 %
      - 0.39 %
+     - 0.40 %
+   * - devices in mirror_1to20
+     - 161
+     - 253
    * - mirror_1to20 area
-     - 9,363 um2
-     - 11,441 um2
+     - 15,089 um2
+     - 18,245 um2
    * - pair_cc area
      - 408 um2
      - 588 um2
@@ -59,4 +102,231 @@ cell areas from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex``, a
      - 134 um2
      - 127 um2
 
-The Monte Carlo of the extracted mirror is not run yet, so the sigmas above are hand figures only.
+The units that the fewest-devices rule replaced were 14 x 1/10 um (SKY130) and 14 x 1/9 um (SG13G2), both
+chosen as the least area at the depth that SG13G2 needed, with 345 devices in each mirror and areas of 9,363 and
+11,441 um2. The wider units cost area in both kits. Gate area per unit rises from 140 to 360 um2 on SKY130 and from
+126 to 400 um2 on SG13G2. The next deeper SKY130 unit, 7 x 1/19 um, would take 133 um2 for one more device per unit.
+
+The review of this change ran its own Monte Carlo of the extracted mirror at tt, with the output held at V(IN),
+from decks that the repository does not keep. It gave 0.389 % on SKY130 (seeds 1 to 200, tt_mm) and 0.373 % on
+SG13G2 (seeds 1 to 200, mos_tt_mismatch), against 0.394 % and 0.399 % by hand. Seeds 1 to 30 alone gave 0.498 % and
+0.329 %, which shows the scatter of a 30-sample estimate (R7). Because gm/Id rises at -40 C, the same units spread
+by about 0.48 % (SKY130) and 0.42 % (SG13G2) at the cold corners by hand, though the locked Monte Carlo row runs at
+tt only. The Monte Carlo bench of the project comes with the characterisation of the library.
+
+Cascode bias
+------------
+
+VCASC sets the drain of each unit's stack, so it must be high enough to keep the stack saturated and low enough to
+keep the cascode device saturated at the lowest output voltage. The window below is the range of VCASC in which the
+ratio of ``mirror_1to20`` stays within 0.1 % of its flat value over Vout 0.8 to 1.9 V, with 1 uA into IN (50 nA a
+unit). The flat value is the ratio with OUT held at V(IN), where input and output units see the same terminal
+voltages. It came out at 1/20 within 2e-9 at every point. VCASC never exceeds the corner's supply, so a window that
+holds up to the supply ends there.
+
+The figures come from ``signoff sim signoff/channel_<kit>.toml mirror_vcasc --corner <corner>`` on the extracted
+mirror, at commit 418a21f. The bench sweeps VCASC from 0.4 to 3.6 V in 50 mV steps and Vout in 20 mV steps, and
+``python -m fieldsense.studies vcasc`` finds the window, so each edge is known to 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SKY130 window
+     - SKY130 V(IN)
+     - SG13G2 window
+     - SG13G2 V(IN)
+   * - tt
+     - 1.00 to 3.10 V
+     - 1.016 V
+     - 0.80 to 2.25 V
+     - 0.725 V
+   * - ss_cold
+     - 1.10 to 2.70 V (supply)
+     - 1.089 V
+     - 0.90 to 2.30 V
+     - 0.820 V
+   * - ss_hot
+     - 0.95 to 2.70 V (supply)
+     - 0.959 V
+     - 0.75 to 2.55 V
+     - 0.696 V
+   * - ff_cold
+     - 1.05 to 3.15 V
+     - 1.046 V
+     - 0.80 to 2.00 V
+     - 0.719 V
+   * - ff_hot
+     - 0.90 to 2.75 V
+     - 0.912 V
+     - 0.65 to 2.25 V
+     - 0.598 V
+
+By the ratio alone, the reference module must deliver VCASC between 1.10 and 2.70 V on SKY130 and between 0.90 and
+2.00 V on SG13G2 at every locked corner. The ratio holds well past the point where the input cascode leaves
+saturation, because the long stack alone holds it. Keeping both cascodes saturated at every corner narrows the
+window to 1.06 to 1.70 V on SKY130 and 0.86 to 0.96 V on SG13G2 (the design review's figures, finding C6), so the
+reference module derives VCASC from a replica that tracks V(IN). The lower edge follows V(IN), which is the gate voltage of the stack, and lies about
+10 mV (SKY130) to 80 mV (SG13G2) above it at ss_cold. Below the window the stack is not saturated, and above it the
+cascodes are no longer saturated, so the stack drains follow Vout. On both sides the ratio rises with Vout and is
+worst at 1.9 V in the five sweeps we read just outside an edge (SG13G2 ss_cold at both edges and ff_cold at the upper
+one, SKY130 ss_cold at the lower and ff_hot at the upper). On SKY130 the slow corners'
+window ends at the 2.7 V supply.
+
+Cost of a conversion
+--------------------
+
+Every channel bench simulates both mirrors, so their device count sets the cost of a conversion. We time a 4 ms
+transient of the extracted ``mirror_1to20`` with ``benches/mirror_cost.sp``. It holds 1 uA into IN and VCASC at
+1.5 V and drives OUT through one conversion of Vc (rest at 0.8 V, charge to 1.6 V while SW is high, discharge at the
+Ims rate), with the 1 kHz SW edges as breakpoints. The step cap is 1 us or 2 us with ngspice's error control, as the
+channel benches will use. ``python -m fieldsense.studies cost`` divides ngspice's analysis time by the simulated
+milliseconds.
+
+With ngspice's default sparse solver a cold SG13G2 run costs about 13 times a warm one, because most of its time
+goes into refactoring the matrix. KLU removes that, so the cost bench solves with ``.option klu``, and the channel
+benches must do the same.
+
+The figures below are seconds of analysis per simulated millisecond, from
+``signoff sim signoff/channel_<kit>.toml mirror_cost --corner <corner> --at tmax=<cap>``, one ngspice thread, three
+runs at a time on this 8-core machine. The default-solver runs are at commit 984670e and the KLU runs at commit
+c866686 (the same deck with ``.option klu``). Repeated runs of one deck differ by up to 20 %, and more when the
+machine is busy (the SKY130 tt run at 2 us reads 0.54 against 0.34 to 0.37 at every other corner). The extracted
+mirror holds 161 devices on SKY130 and 253 on SG13G2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SKY130 default, 2 us
+     - SKY130 KLU, 1 us
+     - SKY130 KLU, 2 us
+     - SG13G2 default, 2 us
+     - SG13G2 KLU, 1 us
+     - SG13G2 KLU, 2 us
+   * - tt
+     - 0.37
+     - 0.68
+     - 0.54
+     - 1.44
+     - 2.47
+     - 1.66
+   * - ss_cold
+     - 0.36
+     - 0.72
+     - 0.34
+     - 19.95
+     - 3.11
+     - 1.58
+   * - ss_hot
+     - 0.35
+     - 0.65
+     - 0.34
+     - 1.47
+     - 2.67
+     - 1.38
+   * - ff_cold
+     - 0.42
+     - 0.91
+     - 0.34
+     - 17.78
+     - 2.43
+     - 1.19
+   * - ff_hot
+     - 0.38
+     - 0.66
+     - 0.34
+     - 1.41
+     - 2.66
+     - 1.22
+
+CI estimate
+~~~~~~~~~~~
+
+We take the channel as both 1:20 mirrors and about 100 other devices, with the PMOS mirror of the V-I converter
+counted at the NMOS mirror's device count, and scale the cost per device from the mirror at the kit's slowest corner
+above. One kit's CI holds about 205 conversions of 4 ms (architecture, Budgets), 57 of them at -40 C. Model
+loading, build, DRC, LVS and extraction come on top. Today's CI run without any bench takes about 4 minutes on
+8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - channel devices
+     - 422
+     - 606
+   * - s per conversion, KLU, 1 us cap
+     - 9.6
+     - 29.7
+   * - s per conversion, KLU, 2 us cap
+     - 5.6
+     - 15.9
+   * - core-seconds per kit, KLU, 1 us cap
+     - 1,960
+     - 6,100
+   * - core-seconds per kit, KLU, 2 us cap
+     - 1,150
+     - 3,250
+
+With KLU and the 1 us cap the benches of both kits take 8,060 core-seconds, which is 17 minutes on 8 cores and
+67 minutes on 2 cores, past the 60 minute budget before anything else runs. With KLU and the 2 us cap they take
+4,400 core-seconds, which is 9 minutes on 8 cores and 37 minutes on 2 cores. With the default solver the 57 cold
+SG13G2 conversions alone would cost about 190 s each at 2 us, and SG13G2 about 13,000 core-seconds in all. SG13G2
+costs three quarters of the budget, because its PSP devices cost two to three times as much each and its unit holds
+ten devices against six.
+
+Levers tried on SG13G2
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below was built with the named change to ``fieldsense/cells.py`` (not committed), extracted with
+``signoff extract`` and timed at tt with the default solver, from commit 3206a93, in one sequence with the unit as
+built at commit 418a21f. The channel cost scales the mirror as in the CI estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - unit
+     - mirror devices
+     - s/ms, 1 us and 2 us cap
+     - s per conversion, 1 us and 2 us cap
+     - cost elsewhere
+   * - as built (20 inputs, target 0.4 %)
+     - 10 x 4/10 um
+     - 253
+     - 2.79 and 1.57
+     - 26.7 and 15.1
+     -
+   * - ratio target 0.5 %
+     - 8 x 4/10 um
+     - 207
+     - 2.00 and 1.58
+     - 19.8 and 15.7
+     - hand sigma 0.48 % a mirror, and the slope budget rises from 0.84 % to 0.92 % of the 1.0 % at 1 sigma
+   * - 10 input units of 100 nA, target 0.4 %
+     - 8 x 4/10 um
+     - 117
+     - 1.10 and 0.64
+     - 12.6 and 7.3
+     - k and kms become 1/10, so Icp and Cp double (about 90 pF, 0.05 mm2 more on SG13G2)
+   * - 10 input units, target 0.5 %
+     - 6 x 4/10 um
+     - 91
+     - 0.96 and 0.56
+     - 11.9 and 7.0
+     - both of the above
+   * - KLU at the cold corners (table above)
+     - 10 x 4/10 um
+     - 253
+     - 3.11 and 1.58 at ss_cold, against 19.95 at 2 us with the default solver
+     - 29.7 and 15.9
+     - none
+
+The 2 us run of the 0.5 % attempt is no faster than the unit as built, which is within the spread of repeated runs.
+No attempt brings SG13G2 to the 6 s per conversion of review finding R8. We take KLU and the 2 us step cap. Both kits
+then fit the 60 minute budget on 2 cores with the units as built, and the other levers would cost Cp area or MC
+margin. Finding C5 in the design review records this, and the width comparison against a 0.1 us run, which the
+architecture asks for once outside CI, decides whether the 2 us cap holds.

@@ -2,27 +2,10 @@ import dataclasses
 import math
 
 from .layout import Canvas, LayoutError
-from .topology import Circuit, Size, Subckt
+from .topology import Circuit, Subckt
 
 TRACK = 700          # nm between routing tracks of one layer
 BUS_GAP = 1000       # nm from the device array to the first bus
-
-
-@dataclasses.dataclass(frozen=True)
-class Unit:
-    kind: str
-    w: float
-    l: float          # of each device of the stack, um
-    stack: int = 1    # devices in series
-    name: str = "unit"  # stem of the size names in the kit-neutral netlist
-
-    @property
-    def device(self):
-        return (self.kind, self.w, self.l)
-
-    @property
-    def sizes(self):
-        return {"w": Size(f"{self.name}_w", self.w), "l": Size(f"{self.name}_l", self.l)}
 
 
 @dataclasses.dataclass
@@ -92,14 +75,11 @@ def mirror_circuit(name, unit, ratio, cascode, dummies):
     circuit = Circuit(name)
     ports = ("d", "g", "c", "s", "b") if cascode else ("d", "g", "s", "b")
     body = circuit.add(Subckt(f"{name}_unit", ports))
-    nodes = ["s"] + [f"n{k}" for k in range(1, unit.stack)] + (["x"] if cascode else ["d"])
-    for k in range(unit.stack):
-        body.add(f"m{k + 1}", (nodes[k + 1], "g", nodes[k], "b"), unit.kind, **unit.sizes)
+    body.add("m", ("x" if cascode else "d", "g", "s", "b"), unit.kind, **unit.sizes)
     if cascode:
         body.add("c", ("d", "c", "x", "b"), cascode.kind, **cascode.sizes)
     dummy = circuit.add(Subckt(f"{name}_dummy", ("b",)))
-    for k in range(unit.stack):
-        dummy.add(f"m{k + 1}", ("b",) * 4, unit.kind, **unit.sizes)
+    dummy.add("m", ("b",) * 4, unit.kind, **unit.sizes)
     if cascode:
         dummy.add("c", ("b",) * 4, cascode.kind, **cascode.sizes)
     top = Subckt(name, ("IN", "OUT", "VCASC", rail) if cascode else ("IN", "OUT", rail))
@@ -122,6 +102,11 @@ def mirror_rows(ratio, dummies):
     return ["d"] * dummies + interdigitate({"a": ratio[0], "b": ratio[1]}) + ["d"] * dummies
 
 
+# A diffusion lies at most about half a block from the nearest tap bar, so a block 1.2 times TAP_REACH tall keeps it
+# well within reach.
+BLOCK_HEIGHT = 1.2   # of mirror rows between tap bars, in TAP_REACH
+
+
 def current_mirror(kit, abstracts, name, unit, ratio=(20, 1), cascode=None, dummies=1):
     """An interdigitated mirror of ratio[0] input units to ratio[1] output units, one unit a row, in a guard ring.
 
@@ -140,7 +125,7 @@ def current_mirror(kit, abstracts, name, unit, ratio=(20, 1), cascode=None, dumm
 
     # PLACEMENT
     # Tap bars cut the rows into blocks, so every diffusion lies within the kit's latch-up reach of a tap.
-    per_block = max(1, int(1.2 * kit.TAP_REACH / pitch))
+    per_block = max(1, int(BLOCK_HEIGHT * kit.TAP_REACH / pitch))
     blocks = math.ceil(len(rows) / per_block)
     cuts = sorted({round(k * len(rows) / blocks) for k in range(1, blocks)})
     bar_pitch = kit.TAP_WIDTH + 2 * kit.RING_SPACE
@@ -295,7 +280,7 @@ def cc_pair(kit, abstracts, name, unit):
             canvas.rect(kit.TERMINAL_LAYER, (s[0], min(s[1], g[1]), d[2], max(s[3], g[3])))
             if row == 0:
                 x, y = _centre(s)
-                jobs.append(("metal1", [(x, y), (x, ring_y)], [False, False]))
+                jobs.append(("wire", [(x, y), (x, ring_y)], [False, False]))
                 xs.add(x), ys.add(y)
             continue
         drain = "DA" if label == "a" else "DB"
@@ -306,7 +291,7 @@ def cc_pair(kit, abstracts, name, unit):
             taps[(row, net)].append(x)
             xs.add(x)
         x, y = _centre(g)
-        jobs.append(("metal1", [(x, y), (x, tracks[(row, gate_net)])], [False, True]))
+        jobs.append(("wire", [(x, y), (x, tracks[(row, gate_net)])], [False, True]))
         taps[(row, gate_net)].append(x)
         xs.add(x), ys.add(y)
     for column in (0, len(PAIR_ROWS[0]) - 1):
@@ -314,7 +299,7 @@ def cc_pair(kit, abstracts, name, unit):
         high = next(p[3] for p in placed if p[0] == 1 and p[1] == column)
         lx, ly = _centre(_pin(low, "s"))
         hy = _centre(_pin(high, "s"))[1]
-        jobs.append(("metal1", [(lx, ly), (lx, hy)], [False, False]))
+        jobs.append(("wire", [(lx, ly), (lx, hy)], [False, False]))
         ys.add(hy)
 
     # ROUTES

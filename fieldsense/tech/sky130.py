@@ -1,10 +1,8 @@
-"""SkyWater SKY130: layers, grids, devices and the Magic back end."""
-
 import sys
 from pathlib import Path
 
 from .. import abstract, magic
-from .common import Mos, check_range, kit_root, size_name
+from .common import Device, KitError, check_range, kit_root, size_name
 
 NAME = "sky130"
 LIBNAME = "fs"
@@ -13,11 +11,14 @@ PLACEMENT_PITCH = 5           # nm
 
 # SPICE
 DEVICES = {
-    "nhv": Mos("sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
-    "phv": Mos("sky130_fd_pr__pfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
+    "nhv": Device("sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
+    "phv": Device("sky130_fd_pr__pfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
+    "rpoly": Device("sky130_fd_pr__res_xhigh_po", "sky130::sky130_fd_pr__res_xhigh_po"),
 }
 SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
-L_MAX = 20.0                  # longest device of the model bins, um
+# The combined models, which signoff simulates, bin lengths to 20.2 um. The discrete files under
+# libs.tech/ngspice go to 100 um, but a longer device fails to find its bin in the combined ones.
+L_MAX = 20.0                  # um
 W_MIN = 0.42
 
 
@@ -31,10 +32,8 @@ def spice_models(corner="tt"):
 
 
 # MATCHING AND HAND MODEL
-# Threshold mismatch per device (V um) from the statistical models. The slope factor and the
-# specific current per square make the EKV model of fieldsense/sizing.py give two gm/Id points of
-# ngspice at 50 nA, tt, 27 C: a diode-connected 5/20 device (17.2 /V for nhv, 14.4 /V for phv) and,
-# for nhv, a stack of twelve 1/11 devices like the mirror unit's (4.67 /V).
+# Threshold mismatch per device (V um) from the statistical models, and EKV constants fitted to ngspice
+# at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
 AVT = {"nhv": 8.2e-3, "phv": 12.0e-3}
 SLOPE_FACTOR = {"nhv": 1.41, "phv": 1.35}
 SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
@@ -43,7 +42,7 @@ SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
           "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16), "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20)}
 # Straps from the tap up, each with the margin (nm) at the ring's edges that it may leave bare. The li of
-# tap_bar is 370 nm wide on the 600 nm tap, so its margin is the 115 nm inset itself.
+# tap_bar is TAP_LI wide on a tap of TAP_WIDTH, so its margin is the 115 nm inset (TAP_WIDTH - TAP_LI) / 2 itself.
 RING_CHECK = {"tap": LAYERS["tap"], "diff": LAYERS["diff"], "poly": LAYERS["poly"], "cuts": [LAYERS["licon"], LAYERS["mcon"]],
               "straps": [(LAYERS["li"], 115), (LAYERS["met1"], 100)], "labels": [LAYERS["met1.label"], LAYERS["met1.pin"]],
               "implant": {"p": LAYERS["psdm"], "n": LAYERS["nsdm"]}, "nwell": LAYERS["nwell"]}
@@ -65,6 +64,11 @@ DEVICE_SPACE = 600            # between diffusions of separate devices
 RING_SPACE = 1000             # from a device to the inner edge of its tap ring
 TAP_REACH = 15000             # LU.2 and LU.3: diffusion to the nearest tap
 
+# RULES (nm)
+LICON = 170                   # licon.1
+MCON = 170                    # mcon.1
+TAP_LI = 370                  # our choice, 100 each side of the contacts (li.5 asks 80)
+
 
 def tap_bar(canvas, box, kind):
     """A straight tap of TAP_WIDTH, contacted along its middle and strapped on metal1."""
@@ -73,8 +77,8 @@ def tap_bar(canvas, box, kind):
     along_x = x1 - x0 >= y1 - y0
     if (y1 - y0 if along_x else x1 - x0) != TAP_WIDTH:
         raise ValueError(f"tap bar {box} is not {TAP_WIDTH} nm wide")
-    for inset, layer in ((0, diffusion), ((TAP_WIDTH - 170) // 2, contact), ((TAP_WIDTH - 370) // 2, "locali"),
-                         ((TAP_WIDTH - 170) // 2, "viali"), (0, "metal1")):
+    for inset, layer in ((0, diffusion), ((TAP_WIDTH - LICON) // 2, contact), ((TAP_WIDTH - TAP_LI) // 2, "locali"),
+                         ((TAP_WIDTH - MCON) // 2, "viali"), (0, "metal1")):
         canvas.rect(layer, (x0, y0 + inset, x1, y1 - inset) if along_x else (x0 + inset, y0, x1 - inset, y1))
 
 
@@ -104,19 +108,26 @@ def device_cell(kind, w, l):
     return f"{LIBNAME}_{kind}_w{size_name(w)}_l{size_name(l)}"
 
 
+def _mos_arguments(kind, w, l):
+    check_range(sys.modules[__name__], kind, w, l)
+    return f"w {w:g} l {l:g} nf 1 guard 0 topc 1 botc 0 full_metal 1"
+
+
+ARGUMENTS = {"nhv": _mos_arguments, "phv": _mos_arguments}   # of the generator, for each kind drawn
+
+
 def generate_devices(requests, folder):
     """Generate each (kind, w, l) with Magic's generator; returns {(kind, w, l): Abstract}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [DEVICE_PROC]
     for kind, w, l in sorted(set(requests)):
-        check_range(sys.modules[__name__], kind, w, l)
-        device = DEVICES[kind]
-        lines.append(f"fs_device {device_cell(kind, w, l)} {device.generator} w {w:g} l {l:g} nf 1 "
-                     "guard 0 topc 1 botc 0 full_metal 1")
+        if kind not in ARGUMENTS:
+            raise KitError(f"{NAME} draws no {kind} device yet")
+        lines.append(f"fs_device {device_cell(kind, w, l)} {DEVICES[kind].generator} {ARGUMENTS[kind](kind, w, l)}")
     magic.run(_magicrc(), "\n".join(lines), folder, "devices")
-    return {(kind, w, l): abstract.read_mos(sys.modules[__name__], folder / f"{device_cell(kind, w, l)}.gds",
-                                           device_cell(kind, w, l))
+    return {(kind, w, l): abstract.read(sys.modules[__name__], kind, folder / f"{device_cell(kind, w, l)}.gds",
+                                        device_cell(kind, w, l))
             for kind, w, l in set(requests)}
 
 
