@@ -66,7 +66,7 @@ def sizes(kit):
 def gate_count(name, kit, folder=ROOT / "netlists"):
     """MOS devices of a cell in a kit, from its committed kit-neutral netlist and the kit's sizes."""
     circuit = topology.parse((Path(folder) / f"{name}.sp").read_text())
-    return sum(1 for device in circuit.flat(sizes(kit)) if device[1] in topology.STACKABLE)
+    return sum(1 for device in circuit.flat(sizes(kit)) if device[1] in topology.MOS)
 
 
 def rings(kit):

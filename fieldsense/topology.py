@@ -9,7 +9,8 @@ TERMINALS = {
     "cmim": ("top", "bottom"),
     "pnp": ("c", "b", "e"),
 }
-STACKABLE = ("nhv", "phv")     # kinds that take stack=, devices in series from the source end
+MOS = ("nhv", "phv")
+STACKABLE = MOS               # kinds that take stack=, devices in series from the source end
 
 
 class TopologyError(ValueError):

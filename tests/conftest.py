@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fieldsense import tech  # noqa: E402
+from fieldsense import studies, tech  # noqa: E402
 
 KITS = sorted(tech.KITS)
 
@@ -25,16 +25,11 @@ def built(kit, *parts):
     return path
 
 
-def run_bench(name, header, folder):
-    """Figures that benches/NAME.sp prints (name = value), with header lines put after its title line."""
+def run_bench(name, header, folder, figures):
+    """The named figures that benches/NAME.sp prints once each, with header lines put after its title line."""
     title, *rest = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     (Path(folder) / f"{name}.sp").write_text("\n".join([title, *header, *rest]) + "\n")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
-    figures = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            figures[words[0]] = float(words[2])
     assert result.returncode == 0 and "error" not in result.stdout.lower(), result.stdout[-2000:] + result.stderr[-2000:]
-    return figures
+    return {figure: studies.printed(result.stdout, figure) for figure in figures}

@@ -39,7 +39,7 @@ def test_gm_id_against_ngspice(kit, tmp_path):
         diode = topology.Subckt(f"diode_{kind}", ("d", "rail"))
         diode.add("m", ("d", "d", "rail", "rail"), kind, w=5, l=20)
         diodes.append(diode)
-    figures = run_bench("gm_id", [*kit.spice_models("tt"), *kit_cells(kit, *diodes)], tmp_path)
+    figures = run_bench("gm_id", [*kit.spice_models("tt"), *kit_cells(kit, *diodes)], tmp_path, ("gmid_nhv", "gmid_phv"))
     for kind in ("nhv", "phv"):
         assert sizing.gm_over_id(kit, kind, 50e-9, 5, 20) == pytest.approx(figures[f"gmid_{kind}"], rel=0.15)
 
@@ -52,7 +52,8 @@ def test_stack_weights_against_ngspice(kit, tmp_path):
     for k in range(unit.stack):
         gate = "gd" if k == unit.stack - 1 else "gs" if k == 0 else "gm"
         probe.add(f"m{k}", (nodes[k + 1], gate, nodes[k], "b"), "nhv", w=unit.w, l=unit.l)
-    figures = run_bench("stack_weights", [*kit.spice_models("tt"), *kit_cells(kit, probe)], tmp_path)
+    figures = run_bench("stack_weights", [*kit.spice_models("tt"), *kit_cells(kit, probe)], tmp_path,
+                        ("weight_source", "weight_drain", "weight_all"))
     weights = sizing.stack_weights(kit, "nhv", 50e-9, unit.w, unit.l, unit.stack)
     if unit.stack > 1:
         assert weights[0] == pytest.approx(figures["weight_source"], rel=0.3)

@@ -41,11 +41,6 @@ SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
 # GDS LAYERS
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
           "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16), "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20)}
-# Straps from the tap up, each with the margin (nm) at the ring's edges that it may leave bare. The li of
-# tap_bar is TAP_LI wide on a tap of TAP_WIDTH, so its margin is the 115 nm inset (TAP_WIDTH - TAP_LI) / 2 itself.
-RING_CHECK = {"tap": LAYERS["tap"], "diff": LAYERS["diff"], "poly": LAYERS["poly"], "cuts": [LAYERS["licon"], LAYERS["mcon"]],
-              "straps": [(LAYERS["li"], 115), (LAYERS["met1"], 100)], "labels": [LAYERS["met1.label"], LAYERS["met1.pin"]],
-              "implant": {"p": LAYERS["psdm"], "n": LAYERS["nsdm"]}, "nwell": LAYERS["nwell"]}
 TERMINAL_CHAIN = [("licon", "li"), ("mcon", "met1")]
 TERMINAL_LAYER = "metal1"
 
@@ -68,6 +63,14 @@ TAP_REACH = 15000             # LU.2 and LU.3: diffusion to the nearest tap
 LICON = 170                   # licon.1
 MCON = 170                    # mcon.1
 TAP_LI = 370                  # our choice, 100 each side of the contacts (li.5 asks 80)
+
+# RING CHECK
+# Straps from the tap up, each with the margin (nm) at the ring's edges that it may leave bare. The li of
+# tap_bar is inset on the tap, so its margin is that inset (115 nm) itself.
+RING_CHECK = {"tap": LAYERS["tap"], "diff": LAYERS["diff"], "poly": LAYERS["poly"], "cuts": [LAYERS["licon"], LAYERS["mcon"]],
+              "straps": [(LAYERS["li"], (TAP_WIDTH - TAP_LI) // 2), (LAYERS["met1"], 100)],
+              "labels": [LAYERS["met1.label"], LAYERS["met1.pin"]],
+              "implant": {"p": LAYERS["psdm"], "n": LAYERS["nsdm"]}, "nwell": LAYERS["nwell"]}
 
 
 def tap_bar(canvas, box, kind):
