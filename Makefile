@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
 
-.PHONY: all build netlists unit check-rings signoff test clean
+.PHONY: all build netlists unit check-rings signoff check-matching test clean
 
 all: build
 
@@ -43,7 +43,11 @@ signoff: build
 	  tail -n 1 build/signoff_$$kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 
-test: unit check-rings signoff
+# The Monte Carlo rows that signoff has just measured, each against its hand figure.
+check-matching: signoff
+	@for kit in $(KITS); do $(PY) -m fieldsense.matching --kit $$kit build/signoff/channel_$$kit/report.json; done
+
+test: unit check-rings signoff check-matching
 
 clean:
 	rm -rf build

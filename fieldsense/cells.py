@@ -9,9 +9,12 @@ from .topology import Unit
 ROOT = Path(__file__).resolve().parent.parent
 
 # MIRROR_1TO20: the Ims sink of the channel, 20 input units to one output unit
-MIRROR_CURRENT = 50e-9     # A in each unit
+# The unit is sized where gm/Id is highest, at the least current that a 1:20 mirror of the channel carries (10 nA a
+# unit in the charge mirror at Vsen 0.5 V). The target leaves about 10 % of the 0.5 % budget for the scatter of a
+# 30-sample estimate.
+MIRROR_SIZED_AT = 10e-9    # A in each unit
 MIRROR_INPUTS = 20
-MIRROR_TARGET = 0.004      # ratio sigma sized to, under the 0.5 % budget of each 1:20 mirror
+MIRROR_TARGET = 0.0045     # ratio sigma
 CASCODE_L = 2.0
 
 # PAIR_CC: the comparator's input pair
@@ -37,7 +40,7 @@ CELLS = {
 
 
 def units(kit):
-    mirror = sizing.mirror_unit(kit, "nhv", MIRROR_CURRENT, MIRROR_INPUTS, MIRROR_TARGET, "mirror").unit
+    mirror = sizing.mirror_unit(kit, "nhv", MIRROR_SIZED_AT, MIRROR_INPUTS, MIRROR_TARGET, "mirror").unit
     return {
         "mirror": mirror,
         "cascode": Unit("nhv", mirror.w, CASCODE_L, name="cascode"),

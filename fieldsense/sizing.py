@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import math
 
 from .topology import Unit
@@ -104,6 +105,7 @@ def least_area_unit(kit, kind, current, inputs, target, stack, name="unit"):
     return best
 
 
+@functools.cache
 def mirror_unit(kit, kind, current, inputs, target, name="unit"):
     """The unit of the fewest devices in series whose ratio sigma is within target, and of those the least gate area.
 
@@ -114,3 +116,23 @@ def mirror_unit(kit, kind, current, inputs, target, name="unit"):
         except Unreached:
             continue
     raise Unreached(f"no {kind} unit of up to {MAX_STACK} devices in series reaches {target:.2%}")
+
+
+# RESISTOR RATIOS
+
+def resistor_sigma(kit, w, l):
+    """Relative sigma of one w x l um unit resistor of the kind rpoly, from the kit's local variation."""
+    if w <= 0 or l <= 0:
+        raise ValueError(f"a resistor needs a positive size, not {w} x {l} um")
+    constants = kit.RESISTOR_MISMATCH
+    sheet = constants["sheet"] / math.sqrt(w * l)
+    width = constants["width"] / math.sqrt(l) / w
+    length = constants["length"] / math.sqrt(w) / l
+    return math.sqrt(sheet ** 2 + width ** 2 + length ** 2)
+
+
+def resistor_ratio_sigma(kit, w, l, units, reference):
+    """Relative sigma of the ratio of a string of units unit resistors in series to a string of reference units."""
+    if units < 1 or reference < 1:
+        raise ValueError(f"strings of {units} and {reference} units")
+    return resistor_sigma(kit, w, l) * math.sqrt(1 / units + 1 / reference)

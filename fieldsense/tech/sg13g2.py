@@ -23,7 +23,7 @@ L_MAX = 10.0                  # valid range of the hv PSP models, um
 W_MIN = 0.30
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 def _root():
@@ -40,12 +40,22 @@ def spice_models(corner="tt"):
             *(f"pre_osdi {root}/osdi/{name}" for name in OSDI), ".endc"]
 
 
+def mismatch_models():
+    """The ngspice lines that load the typical models with device mismatch, sampled by .option seed."""
+    root = _root() / "ngspice"
+    return [f".lib {root}/models/cornerMOShv.lib mos_tt_mismatch", f".lib {root}/models/cornerRES.lib res_typ_mismatch",
+            ".control", *(f"pre_osdi {root}/osdi/{name}" for name in OSDI), ".endc"]
+
+
 # MATCHING AND HAND MODEL
 # Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib, and EKV constants fitted to
 # ngspice at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
 AVT = {"nhv": 7.0e-3, "phv": 4.5e-3}
 SLOPE_FACTOR = {"nhv": 1.43, "phv": 1.49}
 SPECIFIC_CURRENT = {"nhv": 231e-9, "phv": 74e-9}
+# Local variation of rppd from resistors_mod_mismatch.lib (r3_cmc smm_rsh, smm_w and smm_l): sheet resistance
+# (relative, per um of sqrt(w l)), and width and length (um^1.5, taken over sqrt of the other dimension).
+RESISTOR_MISMATCH = {"sheet": 1.5e-2, "width": 0.01, "length": 0.01}
 
 # GDS LAYERS
 LAYERS = {

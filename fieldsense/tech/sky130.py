@@ -31,12 +31,20 @@ def spice_models(corner="tt"):
     return [f".lib {_root()}/combined/sky130.lib.spice {corner}"]
 
 
+def mismatch_models():
+    """The ngspice lines that load the typical models with device mismatch, sampled by .option seed."""
+    return [f".lib {_root()}/combined/sky130.lib.spice tt_mm"]
+
+
 # MATCHING AND HAND MODEL
 # Threshold mismatch per device (V um) from the statistical models, and EKV constants fitted to ngspice
 # at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
 AVT = {"nhv": 8.2e-3, "phv": 12.0e-3}
 SLOPE_FACTOR = {"nhv": 1.41, "phv": 1.35}
 SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
+# Body mismatch of res_xhigh_po (relative, per um of sqrt(w l)) from models_global.spice. The heads' own mismatch
+# moves a 100 kOhm unit by about 0.002 %, so it is left out. The kit models no width or length mismatch.
+RESISTOR_MISMATCH = {"sheet": 4.64e-2, "width": 0.0, "length": 0.0}
 
 # GDS LAYERS
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
