@@ -17,11 +17,14 @@ times the source-end one, so the unit matches like fewer devices than it holds. 
 stack's gm/Id, and for a single device the formula is the usual gm/Id times A_VT over the root of the area.
 
 ``fieldsense/sizing.py`` takes the weights from an EKV model and picks, for each kit, the unit of the fewest devices
-in series whose ratio sigma meets 0.4 %, under the 0.5 % budget of each mirror, and of those the unit of least gate
-area. Depth comes before area because every channel bench simulates each device of both mirrors, so the stack
-depth sets the simulation cost of a conversion. Widths run from 1 to 5 um and lengths up to the longest that the
-models take. The depth is a size of the unit subcircuit, written ``stack={mirror_stack}`` in the kit-neutral
-netlist and written out as devices in series in each kit netlist, so both kits keep one topology and one placement.
+in series whose ratio sigma meets 0.45 % at 10 nA a unit, and of those the unit of least gate area. A 1:20 mirror of
+the channel carries 10 to 70 nA a unit (the charge mirror from Vsen 0.5 to 1.1 V, the Ims sink at 50 nA), and gm/Id
+and with it the spread are highest at the least current. The target leaves about 10 % of the 0.5 % budget of each
+mirror for the scatter of a 30-sample estimate. Depth comes before area because every channel bench simulates each
+device of both mirrors, so the stack depth sets the simulation cost of a conversion. Widths run from 1 to 5 um and
+lengths up to the longest that the models take. The depth is a size of the unit subcircuit, written
+``stack={mirror_stack}`` in the kit-neutral netlist and written out as devices in series in each kit netlist, so
+both kits keep one topology and one placement.
 
 The SKY130 length limit is 20 um. The combined models under ``libs.tech/combined``, which signoff simulates, bin
 nfet_g5v0d10v5 and pfet_g5v0d10v5 only up to 20.2 um, and a 50 or 100 um device stops ngspice with "could not find a
@@ -62,8 +65,8 @@ Units
 ~~~~~
 
 The hand figures below come from ``fieldsense/sizing.py``. The ngspice weights come from ``benches/stack_weights.sp``
-as ``tests/test_sizing.py::test_stack_weights_against_ngspice`` runs it (1 mV gate offsets at tt, 27 C). Device
-counts and areas come from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex`` at commit 269f075.
+as ``tests/test_sizing.py::test_stack_weights_against_ngspice`` runs it (1 mV gate offsets at 50 nA, tt, 27 C).
+Device counts and areas come from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex`` at commit 91bc1cc.
 
 .. list-table::
    :header-rows: 1
@@ -75,26 +78,29 @@ counts and areas come from ``signoff run signoff/channel_<kit>.toml --only drc,l
      - 8.2 mV um
      - 7.0 mV um
    * - unit
-     - 6 x 3/20 um, cascode 3/2 um
-     - 10 x 4/10 um, cascode 4/2 um
+     - 9 x 5/19 um, cascode 5/2 um
+     - 15 x 5/10 um, cascode 5/2 um
    * - weight of the source-end device, hand and ngspice
-     - 0.81 and 0.88 /V
-     - 0.68 and 0.66 /V
+     - 0.58 and 0.62 /V
+     - 0.40 and 0.41 /V
    * - weight of the drain-end device, hand and ngspice
-     - 2.54 and 2.38 /V
-     - 1.92 and 2.02 /V
+     - 1.93 and 1.79 /V
+     - 1.32 and 1.42 /V
    * - gm/Id of the stack, hand and ngspice
-     - 8.17 and 8.20 /V
-     - 10.50 and 9.96 /V
-   * - ratio sigma, hand
-     - 0.39 %
-     - 0.40 %
+     - 8.73 and 8.74 /V
+     - 9.79 and 9.36 /V
+   * - ratio sigma at 10 nA, hand
+     - 0.45 %
+     - 0.43 %
+   * - ratio sigma at 50 nA, hand
+     - 0.27 %
+     - 0.28 %
    * - devices in mirror_1to20
-     - 161
-     - 253
+     - 230
+     - 368
    * - mirror_1to20 area
-     - 15,089 um2
-     - 18,245 um2
+     - 32,339 um2
+     - 30,379 um2
    * - pair_cc area
      - 408 um2
      - 588 um2
@@ -102,17 +108,59 @@ counts and areas come from ``signoff run signoff/channel_<kit>.toml --only drc,l
      - 134 um2
      - 127 um2
 
-The units that the fewest-devices rule replaced were 14 x 1/10 um (SKY130) and 14 x 1/9 um (SG13G2), both
-chosen as the least area at the depth that SG13G2 needed, with 345 devices in each mirror and areas of 9,363 and
-11,441 um2. The wider units cost area in both kits. Gate area per unit rises from 140 to 360 um2 on SKY130 and from
-126 to 400 um2 on SG13G2. The next deeper SKY130 unit, 7 x 1/19 um, would take 133 um2 for one more device per unit.
+Until commit e82faf0 the unit was sized at 50 nA to 0.4 %, which gave 6 x 3/20 um (SKY130) and 10 x 4/10 um
+(SG13G2), with 161 and 253 devices and areas of 15,089 and 18,245 um2. Its Monte Carlo missed the 0.5 % budget at
+10 nA on SKY130 (next section), so the sizing moved to the least current. The new units take about twice the area
+and 43 % (SKY130) and 45 % (SG13G2) more devices. Before that, the first units were 14 x 1/10 um and 14 x 1/9 um with
+345 devices in each mirror.
 
-The review of this change ran its own Monte Carlo of the extracted mirror at tt, with the output held at V(IN),
-from decks that the repository does not keep. It gave 0.389 % on SKY130 (seeds 1 to 200, tt_mm) and 0.373 % on
-SG13G2 (seeds 1 to 200, mos_tt_mismatch), against 0.394 % and 0.399 % by hand. Seeds 1 to 30 alone gave 0.498 % and
-0.329 %, which shows the scatter of a 30-sample estimate (R7). Because gm/Id rises at -40 C, the same units spread
-by about 0.48 % (SKY130) and 0.42 % (SG13G2) at the cold corners by hand, though the locked Monte Carlo row runs at
-tt only. The Monte Carlo bench of the project comes with the characterisation of the library.
+Monte Carlo of the library
+--------------------------
+
+The mismatch rows of our own configuration hold each 1:20 mirror ratio to 0.5 % and each resistor ratio to 0.2 % at
+1 sigma, the budget entries of the architecture. Each row takes seeds 1 to 30 of the kit's mismatch models at tt
+(tt_mm on SKY130, mos_tt_mismatch and res_typ_mismatch on SG13G2) on the extracted test cell, and is judged as
+sigma over mean. ``make check-matching`` then compares each measured sigma with its hand figure from
+``fieldsense/sizing.py`` and fails where they differ by more than a factor of 2 either way.
+
+Mirror ratio
+~~~~~~~~~~~~
+
+``benches/mirror_mc.sp`` drives IN with 0.2, 1.0 and 1.4 uA, so 10, 50 and 70 nA a unit, and holds OUT at V(IN) so
+that input and output units see the same terminal voltages. VCASC tracks V(IN) + 0.2 V, as finding C6 asks of the
+reference module. It prints 20 Iout/Iin. The figures come from ``signoff sim signoff/channel_<kit>.toml mirror_mc
+--samples 30 --corner tt``. The first attempt is the unit sized at 50 nA, at commit e82faf0 with the bench of commit
+91bc1cc. The second is the unit sized at 10 nA, at commit 91bc1cc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and unit
+     - 10 nA, measured and hand
+     - 50 nA, measured and hand
+     - 70 nA, measured and hand
+   * - SKY130, 6 x 3/20 um (first)
+     - 0.713 % and 0.660 %
+     - 0.428 % and 0.394 %
+     - 0.373 % and 0.345 %
+   * - SKY130, 9 x 5/19 um (second, built)
+     - 0.464 % and 0.446 %
+     - 0.306 % and 0.272 %
+     - 0.273 % and 0.240 %
+   * - SG13G2, 10 x 4/10 um (first)
+     - 0.495 % and 0.613 %
+     - 0.329 % and 0.399 %
+     - 0.298 % and 0.356 %
+   * - SG13G2, 15 x 5/10 um (second, built)
+     - 0.448 % and 0.431 %
+     - 0.271 % and 0.275 %
+     - 0.242 % and 0.244 %
+
+The first SKY130 unit missed the 10 nA row. The first SG13G2 unit met it only through the scatter of seeds 1 to 30,
+since its hand figure is 0.61 %. The review of the per-kit units had run 200 seeds on the first units at 50 nA and
+got 0.389 % and 0.373 % against 0.394 % and 0.399 % by hand, while its seeds 1 to 30 alone gave 0.498 % and 0.329 %.
+A 30-sample estimate is therefore worth about 13 % (finding R7), which the 0.45 % target leaves room for. The second
+units meet every row in both kits, with the least margin at 10 nA on SKY130 (0.464 % against 0.5 %).
 
 Cascode bias
 ------------

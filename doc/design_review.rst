@@ -48,10 +48,11 @@ First review
      - 1:20 mirrors of 2/10 units miss their 0.5 % mismatch budget five times over.
      - serious
      - Units are sized from the kits' mismatch constants, as series stacks of long devices.
-     - In part. ``fieldsense/sizing.py`` sizes the unit of ``mirror_1to20`` from the kit's threshold mismatch and
-       an EKV model, and ``tests/test_sizing.py`` compares that model with ngspice at one point of each device and
-       on the stacked unit (finding C2 below). The Monte Carlo of the extracted mirror is not built yet (the
-       characterisation of the library).
+     - ``fieldsense/sizing.py`` sizes the unit of ``mirror_1to20`` from the kit's threshold mismatch and an EKV
+       model at 10 nA a unit, and ``tests/test_sizing.py`` compares that model with ngspice at one point of each
+       device and on the stacked unit (finding C2 below). The rows ``mirror_mc_10n``, ``mirror_mc_50n`` and
+       ``mirror_mc_70n`` hold the extracted mirror's 30-sample Monte Carlo to 0.5 %, and ``make check-matching``
+       holds each to its hand figure within a factor of 2.
    * - R6
      - res_xhigh_po_0p35 gives 1.1 % on R2/R1 against 0.2 %.
      - serious
