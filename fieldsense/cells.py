@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import primitives, sizing, tech, topology
+from . import primitives, sizing, switches, tech, topology
 from .topology import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,10 @@ PAIR_W, PAIR_L = 4.0, 1.0
 RING_INNER = (0, 0, 10000, 10000)
 RING_DEVICE_W, RING_DEVICE_L = 2.0, 1.0
 
+# TGATE: the switch that steers the charge and Ims currents between Cp and the dummy node
+SWITCH_N_W, SWITCH_N_L = 1.0, 0.5
+SWITCH_P_W, SWITCH_P_L = 1.0, 0.5
+
 
 @dataclasses.dataclass(frozen=True)
 class Entry:
@@ -33,6 +37,7 @@ CELLS = {
     "mirror_1to20": Entry("1:20 NMOS cascode mirror, the Ims sink of the channel", ("VSS", "p"), True),
     "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n"), True),
     "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
+    "tgate": Entry("transmission gate of one nhv and one phv device, each in a tap ring of its own", None, True),
 }
 
 
@@ -43,6 +48,8 @@ def units(kit):
         "cascode": Unit("nhv", mirror.w, CASCODE_L, name="cascode"),
         "pair": Unit("phv", PAIR_W, PAIR_L, name="pair"),
         "ring": Unit("nhv", RING_DEVICE_W, RING_DEVICE_L, name="ring"),
+        "switch_n": Unit("nhv", SWITCH_N_W, SWITCH_N_L, name="switch_n"),
+        "switch_p": Unit("phv", SWITCH_P_W, SWITCH_P_L, name="switch_p"),
     }
 
 
@@ -56,6 +63,7 @@ def build(kit, abstracts):
         primitives.current_mirror(kit, abstracts, "mirror_1to20", unit["mirror"], (MIRROR_INPUTS, 1), unit["cascode"], dummies=1),
         primitives.cc_pair(kit, abstracts, "pair_cc", unit["pair"]),
         primitives.ring_cell(kit, abstracts, "ring_p", RING_INNER, unit["ring"]),
+        switches.transmission_gate(kit, abstracts, "tgate", unit["switch_n"], unit["switch_p"]),
     ]
 
 

@@ -21,6 +21,7 @@ DEVICES = {
 SIZE_SUFFIX = "u"             # the kit's subcircuits take metres, so 1 um is written 1u
 L_MAX = 10.0                  # valid range of the hv PSP models, um
 W_MIN = 0.30
+L_MIN = {"nhv": 0.45, "phv": 0.4}  # um, Gat.a3 and Gat.a4
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")

@@ -20,6 +20,7 @@ SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
 # libs.tech/ngspice go to 100 um, but a longer device fails to find its bin in the combined ones.
 L_MAX = 20.0                  # um
 W_MIN = 0.42
+L_MIN = {"nhv": 0.5, "phv": 0.5}   # um, lmin of the kit's generators
 
 
 def _root():

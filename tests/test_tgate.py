@@ -1,0 +1,165 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from conftest import built
+from fieldsense import abstract, cells, switches
+from fieldsense.checks import rings
+from fieldsense.layout import LayoutError
+from fieldsense.topology import Unit
+
+# Routing layers from the bottom, and each label layer with the metal that it names.
+# Diffusion is left out, because it would join each device's source and drain.
+ROUTING = {
+    "sky130": ([(67, 20), (67, 44), (68, 20), (68, 44), (69, 20)], {(68, 5): (68, 20), (69, 5): (69, 20)}),
+    "sg13g2": ([(8, 0), (19, 0), (10, 0)], {(8, 25): (8, 0), (10, 25): (10, 0)}),
+}
+
+EXPECTED = {("nhv", "s"): "A", ("nhv", "d"): "B", ("nhv", "g"): "EN",
+            ("phv", "s"): "A", ("phv", "d"): "B", ("phv", "g"): "ENB"}
+
+
+def devices(kit):
+    """{kind: abstract} of the two switch devices, read back from the build."""
+    found = {}
+    for key in ("switch_n", "switch_p"):
+        unit = cells.units(kit)[key]
+        name = kit.device_cell(*unit.device)
+        found[unit.kind] = abstract.read_mos(kit, built(kit, "devices", f"{name}.gds"), name)
+    return found
+
+
+def terminal_nets(kit, path, abstracts):
+    """{(kind, terminal): net} of the placed devices, from the metal that reaches each terminal, and the layout."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("tgate")
+    placed = {}
+    for kind, device in abstracts.items():
+        transforms = [instance.trans for instance in top.each_inst() if instance.cell.name == device.cell]
+        assert len(transforms) == 1, f"{path} places {len(transforms)} {device.cell}"
+        assert layout.cell(device.cell).bbox() == db.Box(*device.bbox), f"{device.cell} of {path} differs from its abstract"
+        placed[kind] = transforms[0]
+    top.flatten(True)
+
+    # CONNECTIVITY
+    routing, labelled = ROUTING[kit.NAME]
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {pair: extractor.make_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}") for pair in routing}
+    for lower, upper in zip(routing, routing[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for layer in layers.values():
+        extractor.connect(layer)
+    for text, metal in labelled.items():
+        labels = extractor.make_text_layer(layout.layer(*text), f"labels_{text[0]}")
+        extractor.connect(layers[metal], labels)
+    extractor.extract_netlist()
+
+    # PROBES
+    terminal_layer = routing[2] if kit.NAME == "sky130" else routing[0]
+    nets = {}
+    for kind, trans in placed.items():
+        for terminal in "sdg":
+            found = extractor.probe_net(layers[terminal_layer], (trans * db.Box(*abstracts[kind].pin(terminal))).center())
+            nets[(kind, terminal)] = found.name if found else None
+    return nets, layout, top
+
+
+def clipped(layout, top, box, path):
+    """The shapes and labels of top inside box, as a cell named tgate in path."""
+    clip = db.Layout()
+    clip.dbu = layout.dbu
+    cell = clip.create_cell("tgate")
+    window = db.Region(db.Box(*box))
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        target = clip.layer(info)
+        shapes = db.Region(top.begin_shapes_rec(index)) & window
+        cell.shapes(target).insert(shapes)
+        texts = db.Texts(top.begin_shapes_rec(index)).interacting(window)
+        cell.shapes(target).insert(texts)
+    clip.write(str(path))
+    return path
+
+
+def grown(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+# LAYOUT READ BACK
+
+def test_built_tgate_joins_the_right_terminals(kit):
+    nets, _, _ = terminal_nets(kit, built(kit, "gds", "tgate.gds"), devices(kit))
+    assert nets == EXPECTED
+    assert [key for key, net in nets.items() if net == "EN"] == [("nhv", "g")]
+    assert [key for key, net in nets.items() if net == "ENB"] == [("phv", "g")]
+
+
+def test_built_tgate_rings_are_closed_on_their_own_nets(kit, tmp_path):
+    _, layout, top = terminal_nets(kit, built(kit, "gds", "tgate.gds"), devices(kit))
+    facts = json.loads(built(kit, "facts", "tgate.json").read_text())
+    outer = facts["rings"]
+    assert set(outer) == {"VSS", "VDD"}
+
+    # Each ring is checked alone, clipped with its surroundings: the substrate ring with a margin that would show
+    # an n-well touching it, the n ring with its whole well.
+    p_ring = clipped(layout, top, grown(outer["VSS"], 100), tmp_path / "p.gds")
+    n_ring = clipped(layout, top, grown(outer["VDD"], kit.NWELL_ENCLOSURE), tmp_path / "n.gds")
+    assert rings.findings(kit, p_ring, "tgate", "VSS", "p", 1) == []
+    assert rings.findings(kit, n_ring, "tgate", "VDD", "n", 1) == []
+
+    # the two boxes do not overlap, so each ring's gate is its own device
+    assert outer["VSS"][3] + switches.WELL_GAP + kit.NWELL_ENCLOSURE == outer["VDD"][1]
+
+
+def test_built_tgate_sizes(kit):
+    layout = db.Layout()
+    layout.read(str(built(kit, "gds", "tgate.gds")))
+    top = layout.cell("tgate")
+    region = {role: db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[role]))).merged() for role in ("diff", "poly")}
+    gates = sorted((gate.bbox().height() / 1000, gate.bbox().width() / 1000) for gate in (region["diff"] & region["poly"]).each())
+    assert gates == sorted([(cells.SWITCH_N_W, cells.SWITCH_N_L), (cells.SWITCH_P_W, cells.SWITCH_P_L)])
+
+    lines = [line.split() for line in built(kit, "netlists", "tgate.spice").read_text().splitlines() if line.startswith("x")]
+    suffix = kit.SIZE_SUFFIX
+    assert lines == [
+        ["xn", "B", "EN", "A", "VSS", kit.DEVICES["nhv"].model, f"w={cells.SWITCH_N_W:g}{suffix}", f"l={cells.SWITCH_N_L:g}{suffix}"],
+        ["xp", "B", "ENB", "A", "VDD", kit.DEVICES["phv"].model, f"w={cells.SWITCH_P_W:g}{suffix}", f"l={cells.SWITCH_P_L:g}{suffix}"],
+    ]
+
+
+# SIZE LIMITS
+
+@pytest.mark.parametrize("kind", ["nhv", "phv"])
+def test_sizes_at_the_kit_minimum_pass(kit, kind):
+    switches.check_size(kit, Unit(kind, kit.W_MIN, kit.L_MIN[kind]))
+
+
+@pytest.mark.parametrize("kind", ["nhv", "phv"])
+@pytest.mark.parametrize("narrower, shorter", [(0.005, 0), (0, 0.005)])
+def test_sizes_just_below_the_kit_minimum_fail(kit, kind, narrower, shorter):
+    with pytest.raises(LayoutError, match="below"):
+        switches.check_size(kit, Unit(kind, kit.W_MIN - narrower, kit.L_MIN[kind] - shorter))
+
+
+def test_sizes_of_a_kind_without_a_minimum_length_fail(kit):
+    with pytest.raises(LayoutError, match="no minimum length"):
+        switches.check_size(kit, Unit("rpoly", 1.0, 1.0))
+
+
+def test_stacked_switch_fails(kit):
+    with pytest.raises(LayoutError, match="single"):
+        switches.check_size(kit, Unit("nhv", 1.0, 1.0, 2, stacked=True))
+
+
+def test_cell_sizes_meet_the_kit_minimum(kit):
+    for key in ("switch_n", "switch_p"):
+        switches.check_size(kit, cells.units(kit)[key])
+
+
+@pytest.mark.parametrize("kinds", [("phv", "nhv"), ("nhv", "nhv"), ("phv", "phv")])
+def test_devices_of_the_wrong_kinds_fail(kit, kinds):
+    lower, upper = (Unit(kind, 1.0, 0.5, name=f"d{index}") for index, kind in enumerate(kinds))
+    with pytest.raises(LayoutError, match="an nhv and a phv"):
+        switches.transmission_gate(kit, {}, "tgate", lower, upper)
