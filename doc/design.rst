@@ -330,3 +330,49 @@ No attempt brings SG13G2 to the 6 s per conversion of review finding R8. We take
 then fit the 60 minute budget on 2 cores with the units as built, and the other levers would cost Cp area or MC
 margin. Finding C5 in the design review records this, and the width comparison against a 0.1 us run, which the
 architecture asks for once outside CI, decides whether the 2 us cap holds.
+
+Transmission gate
+-----------------
+
+The switches of the CDM carry the charge current (10 to 70 nA) and the Ims sink (50 nA) at all times, so their
+on-resistance only sets a drop of a fraction of a millivolt. Their off leakage at 125 C flows into Cp, where it adds
+to the 50 nA of the discharge. We characterise the extracted ``tgate`` with the study bench
+``benches/tgate_ron.sp``. With EN high it holds A and B 0.5 mV either side of a level and reads the resistance from
+the current, at mid-rail (half the corner's supply) and at 0.8 V. With EN low it holds A at 0.8 V and B at 1.6 V
+and reads the current drawn out of the node on A. The on-resistance is taken at the corner's temperature, and the
+leakage always at 125 C.
+
+The figures come from ``signoff sim signoff/channel_<kit>.toml tgate_ron --corner <corner>`` at commit 55171d4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - SKY130 tt
+     - SKY130 ff_hot
+     - SG13G2 tt
+     - SG13G2 ff_hot
+   * - on-resistance at mid-rail
+     - 5.85 kOhm
+     - 5.14 kOhm
+     - 3.71 kOhm
+     - 3.97 kOhm
+   * - on-resistance at 0.8 V
+     - 3.03 kOhm
+     - 3.39 kOhm
+     - 2.17 kOhm
+     - 2.58 kOhm
+   * - leakage out of A at 125 C
+     - 4.62 pA
+     - 4.32 pA
+     - -5.64 pA
+     - -8.20 pA
+
+A negative leakage flows into the node on A. The largest, 8.2 pA, is 0.016 % of Ims and changes the 1.1 mV/us
+discharge ramp of the 45 pF node by 0.18 uV/us. At 70 nA the largest on-resistance drops 0.41 mV.
+
+At 0.8 V the PMOS sits below its threshold, so the NMOS alone conducts. The square law with mu Cox from the EKV fit
+above, Ispec / (2 n Ut^2), and the threshold that the tt models report for the 1/0.5 um nhv device at that bias
+(1.014 V on SKY130, 0.815 V on SG13G2) gives 3.30 kOhm and 2.46 kOhm, against 3.03 kOhm and 2.17 kOhm from the
+bench at tt. The thresholds come from an ngspice operating point of one device, from a deck that the repository does
+not keep. ``tests/test_tgate.py`` holds the bench figure to within a factor of 2 of the hand figure.

@@ -51,6 +51,52 @@ ring. The source is routed on metal 1 to the ring, and the drain and gate are la
 body is the substrate, so the ring's net VSS is also the source and body of the device, and LVS has a device to
 match. Signoff's LVS cannot match a ring with no device inside at all.
 
+Transmission gate
+~~~~~~~~~~~~~~~~~
+
+``switches.transmission_gate`` places one nhv and one phv device in parallel between A and B. EN drives the NMOS
+gate and ENB the PMOS gate, and the bodies go to VSS and VDD. The NMOS sits in a substrate ring on VSS, and the PMOS
+sits above it in an n-tap ring on VDD inside the ring's n-well, 1 um clear of the substrate ring. The PMOS source
+is placed straight above the NMOS source, so A and B each run up one metal 2 column from the NMOS terminals to the
+PMOS terminals, across the metal 1 straps of both rings. The test cell ``tgate`` is the gate alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - labelled on
+     - function
+   * - A, B
+     - metal 2, between the rings
+     - the two sides of the switch
+   * - EN
+     - metal 1, NMOS gate contact
+     - high closes the switch
+   * - ENB
+     - metal 1, PMOS gate contact
+     - the complement of EN
+   * - VSS, VDD
+     - metal 1, left side of each ring
+     - substrate ring and n-tap ring
+
+Both devices are 1/0.5 um in both kits. The switches steer the charge current and the Ims sink between Cp and a
+dummy node held near Vc, and both currents flow all the time, so a switch carries tens of nA across well under a
+millivolt and its on-resistance hardly matters. What matters is the charge that a device injects when it switches,
+which grows with its gate area, and the off leakage at 125 C into the 45 pF node, which grows with its diffusions.
+We therefore keep both devices close to the smallest that the kits allow. The length is the minimum on SKY130
+(0.5 um for both kinds) and within 0.1 um of it on SG13G2 (0.45 um for nhv by Gat.a3, 0.4 um for phv by Gat.a4), so
+both kits keep one size. The width of 1 um is above W_MIN (0.42 um and 0.30 um). We keep the NMOS and PMOS equal
+because their channel charges are of opposite sign at a switching edge and partly cancel. The leakage and
+on-resistance that the design notes give asked for no change. ``switches.check_size`` refuses a switch device
+below W_MIN or below the kit's minimum length, which the kit modules give as ``L_MIN``.
+
+The cell table has no ring entry for ``tgate``, because no single ring encloses both gates. Each device has a ring
+of its own, of the other tap type. ``make check-rings`` therefore skips the cell, and ``tests/test_tgate.py`` runs
+the ring check on each ring alone, on the layout clipped around it.
+
+Signoff gives ``tgate.area_um2`` as 71.6 um2 on SKY130 and 90.1 um2 on SG13G2, from
+``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex`` at commit 55171d4.
+
 Guard-ring check
 ----------------
 

@@ -1,10 +1,11 @@
 import json
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from conftest import built
-from fieldsense import abstract, cells, switches
+from fieldsense import abstract, cells, sizing, studies, switches
 from fieldsense.checks import rings
 from fieldsense.layout import LayoutError
 from fieldsense.topology import Unit
@@ -163,3 +164,57 @@ def test_devices_of_the_wrong_kinds_fail(kit, kinds):
     lower, upper = (Unit(kind, 1.0, 0.5, name=f"d{index}") for index, kind in enumerate(kinds))
     with pytest.raises(LayoutError, match="an nhv and a phv"):
         switches.transmission_gate(kit, {}, "tgate", lower, upper)
+
+
+# RUN AGAINST A HAND FIGURE
+# At 0.8 V the PMOS sits below its threshold, so the NMOS alone sets the on-resistance, in strong inversion at
+# Vds near 0: R = 1 / (mu Cox W/L (Vgs - VT)), with mu Cox from the kit's EKV fit, Ispec / (2 n Ut^2).
+
+FIXTURES = Path(__file__).parent / "fixtures"
+FACTOR = 2.0
+
+# vth that the tt models report at 27 C for a 1/0.5 um nhv device with Vgs 2.5 V and its source 0.8 V above
+# the substrate
+THRESHOLD = {"sky130": 1.014, "sg13g2": 0.815}
+
+
+def within_factor(measured, hand):
+    return hand / FACTOR < measured < hand * FACTOR
+
+
+def hand_on_resistance(kit, level, supply=3.3):
+    unit = cells.units(kit)["switch_n"]
+    mu_cox = kit.SPECIFIC_CURRENT["nhv"] / (2 * kit.SLOPE_FACTOR["nhv"] * sizing.THERMAL_VOLTAGE ** 2)
+    return 1 / (mu_cox * unit.w / unit.l * (supply - level - THRESHOLD[kit.NAME]))
+
+
+def tt_run(kit):
+    label, text = (FIXTURES / f"tgate_ron_{kit.NAME}_tt_run.txt").read_text().split("\n", 1)
+    assert label.startswith("* ") and "signoff sim" in label and "--corner tt" in label
+    return text
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.99, True), (2.01, False), (1 / 1.99, True), (1 / 2.01, False)])
+def test_factor_limit(ratio, inside):
+    assert within_factor(3000 * ratio, 3000) == inside
+
+
+def test_on_resistance_at_0v8_against_hand_figure(kit):
+    measured = studies.printed(tt_run(kit), "ron_low_kohm") * 1e3
+    assert within_factor(measured, hand_on_resistance(kit, 0.8))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("ron_low_kohm", "ron_lo_kohm"), "0 lines of 'ron_low_kohm"),
+    (lambda text: text + [line for line in text.splitlines() if line.startswith("ron_low")][0] + "\n", "2 lines"),
+    (lambda text: "\n".join(line.split("=")[0] + "= nan" if line.startswith("ron_low") else line
+                            for line in text.splitlines()), "ron_low_kohm is nan"),
+    (lambda text: "\n".join(line + "k" if line.startswith("ron_low") else line for line in text.splitlines()),
+     "not a number"),
+])
+def test_garbled_run_fails(kit, edit, message):
+    text = tt_run(kit)
+    changed = edit(text)
+    assert changed != text
+    with pytest.raises(studies.StudyError, match=message):
+        studies.printed(changed, "ron_low_kohm")
