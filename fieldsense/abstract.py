@@ -100,7 +100,26 @@ def read_mos(kit, path, cell):
     return Abstract(cell, (bbox.left, bbox.bottom, bbox.right, bbox.top), pins, _box(diffusion), right.left - left.left)
 
 
+def read_resistor(kit, path, cell):
+    """A straight poly resistor standing upright: terminals plus (the lower head) and minus (the upper head)."""
+    layout, top = load_cell(path, cell)
+    body = _region(layout, top, kit.LAYERS["resistor"])
+    if body.count() != 1:
+        raise AbstractError(f"{cell}: {body.count()} resistor bodies, one expected")
+    heads = _climb(kit, layout, top, _region(layout, top, kit.LAYERS["poly"]))
+    if heads.count() != 2:
+        raise AbstractError(f"{cell}: {heads.count()} head metal shapes, two expected")
+    low, high = sorted((_box(db.Region(head)) for head in heads.each()), key=lambda box: box[1])
+    outline = _box(body)
+    if low[1] + low[3] > 2 * outline[1] or high[1] + high[3] < 2 * outline[3]:
+        raise AbstractError(f"{cell}: the heads {low} and {high} do not lie below and above the body {outline}")
+    bbox = top.bbox()
+    return Abstract(cell, (bbox.left, bbox.bottom, bbox.right, bbox.top),
+                    {"plus": (kit.TERMINAL_LAYER, low), "minus": (kit.TERMINAL_LAYER, high)})
+
+
 READERS = {"nhv": read_mos, "phv": read_mos}
+READERS["rpoly"] = read_resistor
 
 
 def read(kit, kind, path, cell):

@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import primitives, sizing, tech, topology
+from . import primitives, resistors, sizing, tech, topology
 from .topology import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,11 +21,16 @@ PAIR_W, PAIR_L = 4.0, 1.0
 RING_INNER = (0, 0, 10000, 10000)
 RING_DEVICE_W, RING_DEVICE_L = 2.0, 1.0
 
+# RES_RATIO: R1, R2 and R3 of the channel, strings of one 100 kOhm unit
+RES_UNIT = 100e3              # ohm at tt
+RES_STRINGS = {"R1": 5, "R2": 12, "R3": 15}
+RES_DUMMIES = 1               # at each end of the row
+
 
 @dataclasses.dataclass(frozen=True)
 class Entry:
     title: str
-    ring: tuple          # (net, tap type) of the guard ring around every gate
+    ring: tuple          # (net, tap type) of the guard ring around every gate, or None for a cell without gates
     signed: bool         # listed in both signoff configurations
 
 
@@ -33,6 +38,7 @@ CELLS = {
     "mirror_1to20": Entry("1:20 NMOS cascode mirror, the Ims sink of the channel", ("VSS", "p"), True),
     "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n"), True),
     "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
+    "res_ratio": Entry("R1, R2 and R3 of the channel, 5, 12 and 15 interleaved units of 100 kOhm", None, True),
 }
 
 
@@ -43,6 +49,7 @@ def units(kit):
         "cascode": Unit("nhv", mirror.w, CASCODE_L, name="cascode"),
         "pair": Unit("phv", PAIR_W, PAIR_L, name="pair"),
         "ring": Unit("nhv", RING_DEVICE_W, RING_DEVICE_L, name="ring"),
+        "res": sizing.resistor_unit(kit, RES_UNIT, "res").unit,
     }
 
 
@@ -56,6 +63,7 @@ def build(kit, abstracts):
         primitives.current_mirror(kit, abstracts, "mirror_1to20", unit["mirror"], (MIRROR_INPUTS, 1), unit["cascode"], dummies=1),
         primitives.cc_pair(kit, abstracts, "pair_cc", unit["pair"]),
         primitives.ring_cell(kit, abstracts, "ring_p", RING_INNER, unit["ring"]),
+        resistors.resistor_array(kit, abstracts, "res_ratio", unit["res"], RES_STRINGS, RES_DUMMIES),
     ]
 
 

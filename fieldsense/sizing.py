@@ -114,3 +114,32 @@ def mirror_unit(kit, kind, current, inputs, target, name="unit"):
         except Unreached:
             continue
     raise Unreached(f"no {kind} unit of up to {MAX_STACK} devices in series reaches {target:.2%}")
+
+
+# RESISTOR UNIT
+
+@dataclasses.dataclass(frozen=True)
+class ResistorUnit:
+    unit: Unit
+    resistance: float        # ohm at tt, of the unit as rounded
+
+
+def resistance(kit, w, l):
+    """Hand model of the kit's rpoly, w by l um, at tt: the body over its effective size and both heads, in ohm."""
+    if w < kit.RPOLY_W_MIN or l < kit.RPOLY_L_MIN:
+        raise ValueError(f"rpoly {w}/{l} is under the least size {kit.RPOLY_W_MIN}/{kit.RPOLY_L_MIN} um")
+    numerator, offset = kit.RPOLY_HEAD
+    return kit.RPOLY_SHEET * (l + kit.RPOLY_DL) / (w + kit.RPOLY_DW) + 2 * numerator / (w + offset)
+
+
+def resistor_unit(kit, target, name="unit"):
+    """The rpoly unit of the kit's width nearest to target ohm at tt, its length on the generator's grid."""
+    w = kit.RPOLY_W
+    numerator, offset = kit.RPOLY_HEAD
+    body = target - 2 * numerator / (w + offset)
+    exact = body * (w + kit.RPOLY_DW) / kit.RPOLY_SHEET - kit.RPOLY_DL
+    if not exact >= kit.RPOLY_L_MIN:
+        raise ValueError(f"{target} ohm needs an rpoly {exact:.3f} um long, under the least length {kit.RPOLY_L_MIN} um")
+    steps = round(exact / kit.RPOLY_GRID)
+    l = round(steps * kit.RPOLY_GRID, 6)
+    return ResistorUnit(Unit("rpoly", w, l, name=name), resistance(kit, w, l))

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import re
 
 # DEVICE KINDS
@@ -224,10 +225,14 @@ def kit_netlist(circuit, kit, title, sizes=None):
             if element.master in TERMINALS:
                 if element.master not in kit.DEVICES:
                     raise TopologyError(f"{subckt.name}: kit {kit.NAME} has no device kind {element.master}")
+                device = kit.DEVICES[element.master]
                 for name, nets, params in devices_of(element, sizes, subckt):
-                    values = {key: f"{_number(_value(value, sizes, f'{subckt.name}: x{name}'))}{kit.SIZE_SUFFIX}"
-                              for key, value in params.items()}
-                    lines.append(Element(name, nets, kit.DEVICES[element.master].model).line(params=values))
+                    values = {key: _value(value, sizes, f"{subckt.name}: x{name}") for key, value in params.items()}
+                    for key, fixed in device.fixed:
+                        if key in values and not math.isclose(values.pop(key), fixed):
+                            raise TopologyError(f"{subckt.name}: x{name} is a {device.model}, whose {key} is {fixed:g} only")
+                    values = {key: f"{_number(value)}{kit.SIZE_SUFFIX}" for key, value in values.items()}
+                    lines.append(Element(name, nets, device.model).line(params=values))
             else:
                 lines.append(element.line())
         lines.append(".ends")

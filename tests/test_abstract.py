@@ -2,7 +2,7 @@ import pytest
 
 from cases import drawn
 from conftest import built
-from fieldsense import abstract, cells, tech
+from fieldsense import abstract, cells, tech, topology
 from fieldsense.tech.common import KitError
 
 SKY130 = tech.load("sky130")
@@ -46,6 +46,8 @@ def test_two_fingers_fail(tmp_path):
 
 def test_generated_devices_read_back(kit):
     for kind, w, l in cells.devices(kit):
+        if kind not in topology.MOS:
+            continue
         name = kit.device_cell(kind, w, l)
         device = abstract.read_mos(kit, built(kit, "devices", f"{name}.gds"), name)
         s, d, g = (device.pin(terminal) for terminal in "sdg")
@@ -57,11 +59,11 @@ def test_generated_devices_read_back(kit):
 def test_readers_dispatch_by_kind(tmp_path):
     path = drawn.mos(tmp_path / "dev.gds")
     assert abstract.read(SKY130, "nhv", path, "dev") == abstract.read_mos(SKY130, path, "dev")
-    with pytest.raises(abstract.AbstractError, match="no abstract reader for a rpoly"):
-        abstract.read(SKY130, "rpoly", path, "dev")
+    with pytest.raises(abstract.AbstractError, match="no abstract reader for a pnp"):
+        abstract.read(SKY130, "pnp", path, "dev")
 
 
 def test_undrawn_kind_is_refused_before_any_tool_runs(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", "")
-    with pytest.raises(KitError, match="draws no rpoly device yet"):
-        kit.generate_devices([("rpoly", 2.85, 10.0)], tmp_path)
+    with pytest.raises(KitError, match="draws no pnp device yet"):
+        kit.generate_devices([("pnp", 2.85, 10.0)], tmp_path)

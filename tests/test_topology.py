@@ -107,13 +107,21 @@ def test_bad_stacks_fail(stack, message):
         topology.kit_netlist(topology.parse(STACKED), tech.load("sky130"), "cell", sizes)
 
 
-@pytest.mark.parametrize("name, line", [("sky130", "xr IN OUT VSS sky130_fd_pr__res_xhigh_po w=2.85 l=10"),
+@pytest.mark.parametrize("name, line", [("sky130", "xr IN OUT VSS sky130_fd_pr__res_xhigh_po_2p85 l=10"),
                                         ("sg13g2", "xr IN OUT VSS rppd w=2.85u l=10u")])
 def test_resistor_has_two_ends_and_a_body(name, line):
     circuit = topology.parse(STACKED)
     assert line in topology.kit_netlist(circuit, tech.load(name), "cell", {"unit_stack": 2}).splitlines()
     resistor = next(device for device in circuit.flat({"unit_stack": 2}) if device[1] == "rpoly")
     assert resistor[2] == {"plus": "IN", "minus": "OUT", "body": "VSS"}
+
+
+@pytest.mark.parametrize("w", [2.851, 2.849, 1.41])
+def test_resistor_of_another_width_than_its_model_fails(w):
+    circuit = topology.parse(STACKED.replace("w=2.85", f"w={w}"))
+    with pytest.raises(topology.TopologyError, match="whose w is 2.85 only"):
+        topology.kit_netlist(circuit, tech.load("sky130"), "cell", {"unit_stack": 2})
+    assert f"rppd w={w:g}u l=10u" in topology.kit_netlist(circuit, tech.load("sg13g2"), "cell", {"unit_stack": 2})
 
 
 @pytest.mark.parametrize("text, message", [

@@ -22,6 +22,7 @@ def kit_root(name):
 class Device:
     model: str
     generator: str       # the kit's generator or PCell
+    fixed: tuple = ()    # (size, value) pairs that the model's name fixes, left out of the netlist
 
 
 def check_range(kit, kind, w, l):

@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -24,6 +25,7 @@ W_MIN = 0.30
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+RESISTOR_CORNERS = ("typ", "bcs", "wcs")
 
 
 def _root():
@@ -38,6 +40,14 @@ def spice_models(corner="tt"):
     # The PSP models are OSDI devices, which ngspice must load before it reads the netlist.
     return [f".lib {root}/models/cornerMOShv.lib {CORNERS[corner]}", ".control",
             *(f"pre_osdi {root}/osdi/{name}" for name in OSDI), ".endc"]
+
+
+def resistor_models(corner="typ"):
+    """The ngspice lines that load the kit's resistor models at a corner of the passives (typ, bcs or wcs)."""
+    if corner not in RESISTOR_CORNERS:
+        raise ValueError(f"no resistor corner '{corner}': the corners are {', '.join(RESISTOR_CORNERS)}")
+    root = _root() / "ngspice"
+    return [f".lib {root}/models/cornerRES.lib res_{corner}", ".control", f"pre_osdi {root}/osdi/r3_cmc.osdi", ".endc"]
 
 
 # MATCHING AND HAND MODEL
@@ -56,6 +66,8 @@ LAYERS = {
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "Metal5.text": (67, 25),
 }
 LAYERS["diff"], LAYERS["poly"] = LAYERS["Activ"], LAYERS["GatPoly"]   # the roles abstract.read_mos looks up
+LAYERS.update({"SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0)})
+LAYERS["resistor"] = LAYERS["PolyRes"]
 # The kit draws no n implant: n+ is Activ wherever pSD is not.
 RING_CHECK = {"tap": LAYERS["Activ"], "diff": LAYERS["Activ"], "poly": LAYERS["GatPoly"], "cuts": [LAYERS["Cont"]],
               "straps": [(LAYERS["Metal1"], 100)], "labels": [LAYERS["Metal1.text"], LAYERS["Metal1.pin"]],
@@ -81,6 +93,20 @@ PSD_ENCLOSURE = 30            # pSD.c1, of a p tap
 DEVICE_SPACE = 1000           # between device outlines, which are ThickGateOx: above TGO.e (860)
 RING_SPACE = 1000             # from a device to the inner edge of its tap ring
 TAP_REACH = 20000             # LU.b: n+ diffusion to the nearest substrate tie
+
+# RESISTOR
+# Hand model of rppd at tt (resistors_mod.lib, cornerRES.lib): 260 ohm/sq, and each contact 35/w ohm
+# (rzspec/w). The subcircuit widens the body by 0.006 um, and the xw of its r3_cmc card widens it by
+# another 0.006 um, so the body simulates as w + 0.012 um wide.
+RPOLY_W = 0.5                 # um, the width drawn
+RPOLY_W_MIN = 0.5             # um, the PCell's Wmin
+RPOLY_L_MIN = 0.5             # um, the PCell's Lmin
+RPOLY_SHEET = 260.0           # ohm/sq
+RPOLY_DL = 0.0                # um, leff - l
+RPOLY_DW = 0.012              # um, weff - w
+RPOLY_HEAD = (35.0, 0.0)      # ohm um and um: each contact is 35/w
+RPOLY_GRID = 0.005            # um
+RPOLY_SPACE = 180             # nm between bodies, the PCell's least poly space (PSmin) between stripes
 
 # RULES (nm)
 CONT = 160                    # Cnt.a
@@ -194,8 +220,19 @@ def _mos_parameters(kind, w, l):
     return {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}
 
 
+def _rpoly_parameters(kind, w, l):
+    if w != RPOLY_W:
+        raise KitError(f"{NAME} draws {kind} {RPOLY_W} um wide only, not {w} um")
+    return {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}
+
+
+def _keep(path, name, target):
+    shutil.copyfile(path, target)
+
+
 # PCell parameters of each kind drawn, and the step that finishes its cell
 DRAWN = {"nhv": (_mos_parameters, _wrap), "phv": (_mos_parameters, _wrap)}
+DRAWN["rpoly"] = (_rpoly_parameters, _keep)
 
 
 def generate_devices(requests, folder):

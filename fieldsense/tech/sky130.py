@@ -13,7 +13,8 @@ PLACEMENT_PITCH = 5           # nm
 DEVICES = {
     "nhv": Device("sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
     "phv": Device("sky130_fd_pr__pfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
-    "rpoly": Device("sky130_fd_pr__res_xhigh_po", "sky130::sky130_fd_pr__res_xhigh_po"),
+    # Magic extracts a 2.85 um wide xhigh_po body as the _2p85 subcircuit, which takes l alone.
+    "rpoly": Device("sky130_fd_pr__res_xhigh_po_2p85", "sky130::sky130_fd_pr__res_xhigh_po_2p85", fixed=(("w", 2.85),)),
 }
 SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
 # The combined models, which signoff simulates, bin lengths to 20.2 um. The discrete files under
@@ -31,6 +32,13 @@ def spice_models(corner="tt"):
     return [f".lib {_root()}/combined/sky130.lib.spice {corner}"]
 
 
+def resistor_models(corner="typ"):
+    """None: every process corner of sky130.lib.spice loads the typical resistors with the devices."""
+    if corner != "typ":
+        raise ValueError(f"no resistor corner '{corner}' apart from the process corner: the corner is typ")
+    return []
+
+
 # MATCHING AND HAND MODEL
 # Threshold mismatch per device (V um) from the statistical models, and EKV constants fitted to ngspice
 # at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
@@ -41,6 +49,7 @@ SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
 # GDS LAYERS
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
           "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16), "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20)}
+LAYERS["resistor"] = (66, 13)                    # poly.res, the body of a poly resistor
 TERMINAL_CHAIN = [("licon", "li"), ("mcon", "met1")]
 TERMINAL_LAYER = "metal1"
 
@@ -58,6 +67,20 @@ NWELL_ENCLOSURE = 600         # of an n tap ring
 DEVICE_SPACE = 600            # between diffusions of separate devices
 RING_SPACE = 1000             # from a device to the inner edge of its tap ring
 TAP_REACH = 15000             # LU.2 and LU.3: diffusion to the nearest tap
+
+# RESISTOR
+# Hand model of res_xhigh_po at tt (models_resistors.spice of the combined models): 2000 ohm/sq over
+# leff = l - 0.0592 and weff = w - 0.056, and each head 188.2/(weff + 1.41) ohm, for w from 0.69 um.
+RPOLY_W = 2.85                # um, the width drawn
+RPOLY_W_MIN = 0.69            # um; narrower bodies crowd the current, which the hand model leaves out
+RPOLY_L_MIN = 0.5             # um, the generator's lmin
+RPOLY_SHEET = 2000.0          # ohm/sq
+RPOLY_DL = -0.0592            # um, leff - l
+RPOLY_DW = -0.056             # um, weff - w
+RPOLY_HEAD = (188.2, 1.354)   # ohm um and um: each head is 188.2/(w + 1.354)
+# The generator centres the body on its origin, so l must be a whole number of 10 nm for both ends to lie on the grid.
+RPOLY_GRID = 0.01             # um
+RPOLY_SPACE = 480             # nm between bodies, the generator's own res_spacing
 
 # RULES (nm)
 LICON = 170                   # licon.1
@@ -116,7 +139,14 @@ def _mos_arguments(kind, w, l):
     return f"w {w:g} l {l:g} nf 1 guard 0 topc 1 botc 0 full_metal 1"
 
 
+def _rpoly_arguments(kind, w, l):
+    if w != RPOLY_W:
+        raise KitError(f"{NAME} draws {kind} {RPOLY_W} um wide only, not {w} um")
+    return f"w {w:g} l {l:g} m 1 nx 1 guard 0 vias 1"
+
+
 ARGUMENTS = {"nhv": _mos_arguments, "phv": _mos_arguments}   # of the generator, for each kind drawn
+ARGUMENTS["rpoly"] = _rpoly_arguments
 
 
 def generate_devices(requests, folder):
