@@ -51,6 +51,64 @@ ring. The source is routed on metal 1 to the ring, and the drain and gate are la
 body is the substrate, so the ring's net VSS is also the source and body of the device, and LVS has a device to
 match. Signoff's LVS cannot match a ring with no device inside at all.
 
+Resistor array
+~~~~~~~~~~~~~~
+
+``resistor_array`` stands series strings of one unit resistor side by side in one row, inside a substrate ring. Its
+test cell ``res_ratio`` holds R1, R2 and R3 of the channel as 5, 12 and 15 units of 100 kOhm, and the channel's
+slope then depends only on R2/R1 and R3/R1. The unit is res_xhigh_po 2.85 um wide from Magic's generator on SKY130,
+and a straight rppd 0.5 um wide from the SG13_dev PCell on SG13G2. ``fieldsense/sizing.py`` works out its length at
+tt from the kit's model equations and rounds it to 10 nm on SKY130, where the generator centres the body, and to
+5 nm on SG13G2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - unit l
+     - hand model
+     - ngspice at tt
+     - pitch
+     - area
+   * - SKY130
+     - 139.63 um
+     - 99,997 ohm
+     - 99,997 ohm
+     - 3.33 um
+     - 17,348 um2
+   * - SG13G2
+     - 196.645 um
+     - 99,999 ohm
+     - 99,999 ohm
+     - 0.68 um
+     - 5,454 um2
+
+The resistances come from ``tests/test_resistor_unit.py`` (one unit at 0.1 V, 27 C) and the areas from
+``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex``, both at commit f0f767f.
+
+The SG13G2 body simulates 0.012 um wider than drawn, not 0.006 um. The rppd subcircuit adds 0.006 um to w and
+passes it to an r3_cmc card whose xw adds another 0.006 um. With 0.006 um alone the hand model reads 1.2 % high.
+
+``primitives.interdigitate`` orders the 32 units about the middle of the row, with one dummy at each end whose
+heads are both tied to the ring. A string of odd count cannot be centred exactly in a row of even length. R1 sits
+0.1 pitch left of the middle and R3 0.033 pitch right of it, the least that 5 and 15 units allow, and R2 is exact.
+
+Consecutive units of a string are joined head to head, alternately at the top and the bottom, on metal 2 tracks
+with a via down to each head. The left-edge rule assigns the joins of each side to tracks, and takes three a side,
+which is the most joins over any one point. On SKY130 the heads are 2 um tall and carry all three tracks. On
+SG13G2 one track lies on the heads and the others below or above them, reached by metal 1 stubs. Each string end
+runs on metal 1 past the tracks to a metal 2 pad, which carries its port label.
+
+Bodies are 480 nm apart on SKY130, the generator's own res_spacing, and Magic fills the implant gaps between
+neighbours when it writes the GDS. On SG13G2 they are 180 nm apart, the PCell's least poly space, and the pSD,
+SalBlock and EXTBlock of neighbours overlap.
+
+Magic extracts a 2.85 um wide xhigh_po body as ``sky130_fd_pr__res_xhigh_po_2p85``, which takes l alone, so the
+SKY130 kit netlist writes that name with no w. The kit declares the fixed width with the device, and the netlist
+writer refuses any other. Signoff's LVS does not compare resistor bodies, so we read the sizes in
+``build/extracted/res_ratio.spice`` after ``signoff extract``. Every unit came out at the schematic's l (and w on
+SG13G2).
+
 Guard-ring check
 ----------------
 
