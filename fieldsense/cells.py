@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import primitives, sizing, switches, tech, topology
+from . import primitives, resistors, sizing, switches, tech, topology
 from .topology import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,11 +28,16 @@ RING_DEVICE_W, RING_DEVICE_L = 2.0, 1.0
 SWITCH_N_W, SWITCH_N_L = 1.0, 0.5
 SWITCH_P_W, SWITCH_P_L = 1.0, 0.5
 
+# RES_RATIO: R1, R2 and R3 of the channel, strings of one 100 kOhm unit
+RES_UNIT = 100e3              # ohm at tt
+RES_STRINGS = {"R1": 5, "R2": 12, "R3": 15}
+RES_DUMMIES = 1               # at each end of the row
+
 
 @dataclasses.dataclass(frozen=True)
 class Entry:
     title: str
-    ring: tuple          # (net, tap type) of the guard ring around every gate
+    ring: tuple          # (net, tap type) of the guard ring around every gate, or None where no one ring holds them all
     signed: bool         # listed in both signoff configurations
 
 
@@ -41,6 +46,7 @@ CELLS = {
     "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n"), True),
     "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
     "tgate": Entry("transmission gate of one nhv and one phv device, each in a tap ring of its own", None, True),
+    "res_ratio": Entry("R1, R2 and R3 of the channel, 5, 12 and 15 interleaved units of 100 kOhm", None, True),
 }
 
 
@@ -53,6 +59,7 @@ def units(kit):
         "ring": Unit("nhv", RING_DEVICE_W, RING_DEVICE_L, name="ring"),
         "switch_n": Unit("nhv", SWITCH_N_W, SWITCH_N_L, name="switch_n"),
         "switch_p": Unit("phv", SWITCH_P_W, SWITCH_P_L, name="switch_p"),
+        "res": sizing.resistor_unit(kit, RES_UNIT, "res").unit,
     }
 
 
@@ -67,6 +74,7 @@ def build(kit, abstracts):
         primitives.cc_pair(kit, abstracts, "pair_cc", unit["pair"]),
         primitives.ring_cell(kit, abstracts, "ring_p", RING_INNER, unit["ring"]),
         switches.transmission_gate(kit, abstracts, "tgate", unit["switch_n"], unit["switch_p"]),
+        resistors.resistor_array(kit, abstracts, "res_ratio", unit["res"], RES_STRINGS, RES_DUMMIES),
     ]
 
 
