@@ -100,7 +100,32 @@ def read_mos(kit, path, cell):
     return Abstract(cell, (bbox.left, bbox.bottom, bbox.right, bbox.top), pins, _box(diffusion), right.left - left.left)
 
 
+def read_cmim(kit, path, cell):
+    """A MIM capacitor: terminals top and bottom on the metals of its plates, and riser where the unit itself brings
+    its bottom plate up to the top plate's metal."""
+    layout, top = load_cell(path, cell)
+    cap, upper, lower, cuts = (_region(layout, top, kit.CMIM_LAYERS[role]) for role in ("cap", "top", "bottom", "cut"))
+    if cap.count() != 1:
+        raise AbstractError(f"{cell}: {cap.count()} MIM regions, one expected")
+    contacts = cuts.interacting(cap)
+    plate = upper.interacting(contacts)
+    if contacts.is_empty() or plate.count() != 1:
+        raise AbstractError(f"{cell}: the top plate has {plate.count()} metal shapes on its contacts, one expected")
+    bottom = lower.interacting(cap)
+    if bottom.count() != 1 or not (cap - bottom).is_empty():
+        raise AbstractError(f"{cell}: the MIM lies on {bottom.count()} bottom plates, one expected, wholly under it")
+    risers = upper.not_interacting(contacts).interacting(cuts.not_interacting(cap).interacting(bottom))
+    if risers.count() > 1:
+        raise AbstractError(f"{cell}: the bottom plate rises to {risers.count()} shapes of the top metal, at most one expected")
+    pins = {"top": (kit.CMIM_METALS["top"], _box(plate)), "bottom": (kit.CMIM_METALS["bottom"], _box(bottom))}
+    if risers.count():
+        pins["riser"] = (kit.CMIM_METALS["top"], _box(risers))
+    bbox = top.bbox()
+    return Abstract(cell, (bbox.left, bbox.bottom, bbox.right, bbox.top), pins)
+
+
 READERS = {"nhv": read_mos, "phv": read_mos}
+READERS["cmim"] = read_cmim
 
 
 def read(kit, kind, path, cell):

@@ -2,7 +2,7 @@ import pytest
 
 from cases import drawn
 from conftest import built
-from fieldsense import abstract, cells, tech
+from fieldsense import abstract, cells, tech, topology
 from fieldsense.tech.common import KitError
 
 SKY130 = tech.load("sky130")
@@ -45,7 +45,7 @@ def test_two_fingers_fail(tmp_path):
 
 
 def test_generated_devices_read_back(kit):
-    for kind, w, l in cells.devices(kit):
+    for kind, w, l in (device for device in cells.devices(kit) if device[0] in topology.MOS):
         name = kit.device_cell(kind, w, l)
         device = abstract.read_mos(kit, built(kit, "devices", f"{name}.gds"), name)
         s, d, g = (device.pin(terminal) for terminal in "sdg")

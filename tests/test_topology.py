@@ -70,8 +70,8 @@ def test_unknown_kind_and_terminal_count_fail():
         topology.parse(".subckt a x\nxm x x x x nfet w=1 l=1\n.ends\n").flat()
     with pytest.raises(topology.TopologyError, match="terminals"):
         topology.kit_netlist(topology.parse(".subckt a x\nxm x x x nhv w=1 l=1\n.ends\n"), tech.load("sky130"), "a")
-    with pytest.raises(topology.TopologyError, match="no device kind cmim"):
-        topology.kit_netlist(topology.parse(".subckt a x\nxc x 0 cmim w=10 l=10\n.ends\n"), tech.load("sky130"), "a")
+    with pytest.raises(topology.TopologyError, match="no device kind pnp"):
+        topology.kit_netlist(topology.parse(".subckt a x\nxq x 0 0 pnp\n.ends\n"), tech.load("sky130"), "a")
 
 
 STACKED = """* a stacked unit, a shorted stack and a resistor

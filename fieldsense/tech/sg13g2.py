@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ DEVICES = {
     "nhv": Device("sg13_hv_nmos", "nmosHV"),
     "phv": Device("sg13_hv_pmos", "pmosHV"),
     "rpoly": Device("rppd", "rppd"),
+    "cmim": Device("cap_cmim", "cmim"),
 }
 SIZE_SUFFIX = "u"             # the kit's subcircuits take metres, so 1 um is written 1u
 L_MAX = 10.0                  # valid range of the hv PSP models, um
@@ -40,12 +42,29 @@ def spice_models(corner="tt"):
             *(f"pre_osdi {root}/osdi/{name}" for name in OSDI), ".endc"]
 
 
+CAP_CORNERS = {"tt": "cap_typ"}       # the passives corners come with the channel benches
+
+
+def cap_models(corner="tt"):
+    """The ngspice lines that load the MIM model at a corner."""
+    if corner not in CAP_CORNERS:
+        raise ValueError(f"no capacitor corner '{corner}': the corners are {', '.join(CAP_CORNERS)}")
+    return [f".lib {_root()}/ngspice/models/cornerCAP.lib {CAP_CORNERS[corner]}"]
+
+
 # MATCHING AND HAND MODEL
 # Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib, and EKV constants fitted to
 # ngspice at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
 AVT = {"nhv": 7.0e-3, "phv": 4.5e-3}
 SLOPE_FACTOR = {"nhv": 1.43, "phv": 1.49}
 SPECIFIC_CURRENT = {"nhv": 231e-9, "phv": 74e-9}
+
+# MIM CAPACITOR MODEL
+# cap_cmim of cornerCAP.lib, cap_typ: cmim_core's CJ (cap_carea) and CJSW.
+CMIM_AREA = 1.5e-15           # F/um2
+CMIM_PERIMETER = 40e-18       # F/um
+CMIM_GROW = 0.0               # um added to w and to l
+CMIM_RANGE = (1.14, 75.0)     # um, MIM.a and the side of MIM.g's 5625 um2
 
 # GDS LAYERS
 LAYERS = {
@@ -56,6 +75,8 @@ LAYERS = {
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "Metal5.text": (67, 25),
 }
 LAYERS["diff"], LAYERS["poly"] = LAYERS["Activ"], LAYERS["GatPoly"]   # the roles abstract.read_mos looks up
+LAYERS.update({"MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+               "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)})
 # The kit draws no n implant: n+ is Activ wherever pSD is not.
 RING_CHECK = {"tap": LAYERS["Activ"], "diff": LAYERS["Activ"], "poly": LAYERS["GatPoly"], "cuts": [LAYERS["Cont"]],
               "straps": [(LAYERS["Metal1"], 100)], "labels": [LAYERS["Metal1.text"], LAYERS["Metal1.pin"]],
@@ -81,6 +102,15 @@ PSD_ENCLOSURE = 30            # pSD.c1, of a p tap
 DEVICE_SPACE = 1000           # between device outlines, which are ThickGateOx: above TGO.e (860)
 RING_SPACE = 1000             # from a device to the inner edge of its tap ring
 TAP_REACH = 20000             # LU.b: n+ diffusion to the nearest substrate tie
+
+# MIM ARRAY
+CMIM_LAYERS = {"cap": LAYERS["MIM"], "top": LAYERS["TopMetal1"], "bottom": LAYERS["Metal5"], "cut": LAYERS["Vmim"]}
+CMIM_METALS = {"top": "TopMetal1", "bottom": "Metal5"}
+CAP_GAP = (600, 600)          # nm between unit outlines, so 1.72 um between top plates (TM1.b)
+CAP_BUS = (2000, 1640)        # width of the TOP bus on TopMetal1 and its space to the top plates (TM1.b)
+# A dummy ties its top plate down to Metal5 through one TopVia1 outside the MIM. Magic's rules keep a TopVia1
+# 1.17 um from any MIM contact, so the via stands 1 um off the plate, 1.4 um from the nearest contact.
+CAP_TIE = {"cut": "TopVia1", "size": 420, "gap": 1000, "pad": 1640, "upper": 420, "lower": 100}
 
 # RULES (nm)
 CONT = 160                    # Cnt.a
@@ -194,8 +224,20 @@ def _mos_parameters(kind, w, l):
     return {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}
 
 
+def _cmim_parameters(kind, w, l):
+    low, high = CMIM_RANGE
+    if not (low <= w <= high and low <= l <= high):
+        raise ValueError(f"{kind} {w}/{l} lies outside the MIM rules' range ({low} to {high} um)")
+    return {"w": f"{w:g}u", "l": f"{l:g}u"}
+
+
+def _copy(path, name, target):
+    shutil.copyfile(path, target)
+
+
 # PCell parameters of each kind drawn, and the step that finishes its cell
 DRAWN = {"nhv": (_mos_parameters, _wrap), "phv": (_mos_parameters, _wrap)}
+DRAWN["cmim"] = (_cmim_parameters, _copy)
 
 
 def generate_devices(requests, folder):

@@ -14,6 +14,7 @@ DEVICES = {
     "nhv": Device("sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__nfet_g5v0d10v5"),
     "phv": Device("sky130_fd_pr__pfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"),
     "rpoly": Device("sky130_fd_pr__res_xhigh_po", "sky130::sky130_fd_pr__res_xhigh_po"),
+    "cmim": Device("sky130_fd_pr__cap_mim_m3_1", "sky130::sky130_fd_pr__cap_mim_m3_1"),
 }
 SIZE_SUFFIX = ""              # w and l are written in um without a scale suffix
 # The combined models, which signoff simulates, bin lengths to 20.2 um. The discrete files under
@@ -31,6 +32,11 @@ def spice_models(corner="tt"):
     return [f".lib {_root()}/combined/sky130.lib.spice {corner}"]
 
 
+def cap_models(corner="tt"):
+    """The ngspice lines that load the MIM model; the process corner's library holds it."""
+    return spice_models(corner)
+
+
 # MATCHING AND HAND MODEL
 # Threshold mismatch per device (V um) from the statistical models, and EKV constants fitted to ngspice
 # at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
@@ -38,9 +44,17 @@ AVT = {"nhv": 8.2e-3, "phv": 12.0e-3}
 SLOPE_FACTOR = {"nhv": 1.41, "phv": 1.35}
 SPECIFIC_CURRENT = {"nhv": 192e-9, "phv": 80e-9}
 
+# MIM CAPACITOR MODEL
+# sky130_fd_pr__cap_mim_m3_1 in the combined models at tt: sw_cap_mim_ca on (w + sw_cap_mim_dw)(l + sw_cap_mim_dw).
+CMIM_AREA = 2.0e-15           # F/um2
+CMIM_PERIMETER = 0.0          # F/um
+CMIM_GROW = 0.15              # um added to w and to l
+CMIM_RANGE = (2.0, 30.0)      # um, wmin and wmax of the generator, for w and l alike
+
 # GDS LAYERS
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
           "met1": (68, 20), "met1.label": (68, 5), "met1.pin": (68, 16), "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20)}
+LAYERS.update({"met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)})
 TERMINAL_CHAIN = [("licon", "li"), ("mcon", "met1")]
 TERMINAL_LAYER = "metal1"
 
@@ -58,6 +72,15 @@ NWELL_ENCLOSURE = 600         # of an n tap ring
 DEVICE_SPACE = 600            # between diffusions of separate devices
 RING_SPACE = 1000             # from a device to the inner edge of its tap ring
 TAP_REACH = 15000             # LU.2 and LU.3: diffusion to the nearest tap
+
+# MIM ARRAY
+# GDS layers of the unit that abstract.read_cmim reads (the generator writes its MIM contacts on via3), and the
+# metals of its plates. The unit brings its bottom plate up to metal4 in a via3 column on its right.
+CMIM_LAYERS = {"cap": LAYERS["capm"], "top": LAYERS["met4"], "bottom": LAYERS["met3"], "cut": LAYERS["via3"]}
+CMIM_METALS = {"top": "metal4", "bottom": "metal3"}
+CAP_GAP = (1200, 1200)        # nm between unit outlines, the generator's own array spacing (capm.2b)
+CAP_BUS = (1000, 400)         # width of the TOP bus on metal4 and its space to the units (m4.5ab)
+CAP_TIE = None                # dummies tie their top plates to the bottom plate's metal4 column
 
 # RULES (nm)
 LICON = 170                   # licon.1
@@ -116,7 +139,15 @@ def _mos_arguments(kind, w, l):
     return f"w {w:g} l {l:g} nf 1 guard 0 topc 1 botc 0 full_metal 1"
 
 
+def _cmim_arguments(kind, w, l):
+    low, high = CMIM_RANGE
+    if not (low <= w <= high and low <= l <= high):
+        raise ValueError(f"{kind} {w}/{l} lies outside the generator's range ({low} to {high} um)")
+    return f"w {w:g} l {l:g} nx 1 ny 1"
+
+
 ARGUMENTS = {"nhv": _mos_arguments, "phv": _mos_arguments}   # of the generator, for each kind drawn
+ARGUMENTS["cmim"] = _cmim_arguments
 
 
 def generate_devices(requests, folder):
