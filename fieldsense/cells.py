@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import primitives, sizing, tech, topology
+from . import capacitors, primitives, sizing, tech, topology
 from .topology import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,10 @@ PAIR_W, PAIR_L = 4.0, 1.0
 RING_INNER = (0, 0, 10000, 10000)
 RING_DEVICE_W, RING_DEVICE_L = 2.0, 1.0
 
+# CAP_ARRAY: Cp of the channel, a unit array in a ring of dummy units
+CAP_TARGET = 45e-12        # F
+CAP_W, CAP_L = 10.0, 10.0
+
 
 @dataclasses.dataclass(frozen=True)
 class Entry:
@@ -33,6 +37,7 @@ CELLS = {
     "mirror_1to20": Entry("1:20 NMOS cascode mirror, the Ims sink of the channel", ("VSS", "p"), True),
     "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n"), True),
     "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
+    "cap_array": Entry("MIM unit array of Cp in a ring of dummy units", None, True),
 }
 
 
@@ -43,6 +48,7 @@ def units(kit):
         "cascode": Unit("nhv", mirror.w, CASCODE_L, name="cascode"),
         "pair": Unit("phv", PAIR_W, PAIR_L, name="pair"),
         "ring": Unit("nhv", RING_DEVICE_W, RING_DEVICE_L, name="ring"),
+        "cap": Unit("cmim", CAP_W, CAP_L, name="cap"),
     }
 
 
@@ -56,7 +62,15 @@ def build(kit, abstracts):
         primitives.current_mirror(kit, abstracts, "mirror_1to20", unit["mirror"], (MIRROR_INPUTS, 1), unit["cascode"], dummies=1),
         primitives.cc_pair(kit, abstracts, "pair_cc", unit["pair"]),
         primitives.ring_cell(kit, abstracts, "ring_p", RING_INNER, unit["ring"]),
+        capacitors.cap_array(kit, abstracts, "cap_array", unit["cap"], *cap_shape()),
     ]
+
+
+def cap_shape():
+    """Active rows and columns of cap_array: the smaller of the kits' arrays for Cp, so that one kit-neutral netlist
+    serves both kits."""
+    shapes = [sizing.cap_array(tech.load(name), CAP_TARGET, CAP_W, CAP_L) for name in sorted(tech.KITS)]
+    return min(shape.rows for shape in shapes), min(shape.columns for shape in shapes)
 
 
 def sizes(kit):

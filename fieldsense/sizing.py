@@ -114,3 +114,45 @@ def mirror_unit(kit, kind, current, inputs, target, name="unit"):
         except Unreached:
             continue
     raise Unreached(f"no {kind} unit of up to {MAX_STACK} devices in series reaches {target:.2%}")
+
+
+# MIM ARRAY
+
+@dataclasses.dataclass(frozen=True)
+class CapArray:
+    rows: int
+    columns: int
+    unit: float              # F of one unit
+
+    @property
+    def count(self):
+        return self.rows * self.columns
+
+    @property
+    def total(self):
+        return self.count * self.unit
+
+
+def unit_capacitance(kit, w, l):
+    """Capacitance (F) of one w x l um MIM unit by the kit's model: area on the grown sides, and perimeter."""
+    if not (0 < w < math.inf and 0 < l < math.inf):
+        raise ValueError(f"a MIM unit needs a positive size, not {w} x {l} um")
+    grow = kit.CMIM_GROW
+    return kit.CMIM_AREA * (w + grow) * (l + grow) + kit.CMIM_PERIMETER * 2 * (w + l)
+
+
+def cap_array(kit, target, w, l):
+    """The near-square array of w x l units, with as many columns as rows or one more, whose capacitance lies nearest
+    target. Of two equally near, the smaller is taken."""
+    if not 0 < target < math.inf:
+        raise ValueError(f"a capacitance target of {target} F")
+    unit = unit_capacitance(kit, w, l)
+    best, rows = None, 1
+    while True:
+        for columns in (rows, rows + 1):
+            shape = CapArray(rows, columns, unit)
+            if best is None or abs(shape.total - target) < abs(best.total - target):
+                best = shape
+            if shape.total >= target:
+                return best
+        rows += 1

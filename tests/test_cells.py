@@ -36,7 +36,7 @@ def test_gate_count_of_a_missing_or_garbled_netlist_fails(tmp_path, kit):
 
 def test_every_ring_row_names_a_cell_with_gates(kit):
     rows = cells.rings(kit)
-    assert [row[0] for row in rows] == list(cells.CELLS)
+    assert [row[0] for row in rows] == [name for name, entry in cells.CELLS.items() if entry.ring]
     assert all(net in ("VSS", "VDD") and kind in ("p", "n") and gates > 0 for _, net, kind, gates in rows)
     gates = dict((row[0], row[3]) for row in rows)
     assert gates["ring_p"] == 1
@@ -50,6 +50,6 @@ def test_configurations_list_the_signed_cells(kit):
 
 def test_command_line_needs_a_known_kit(capsys):
     assert cells.main(["--kit", "sky130", "--rings"]) == 0
-    assert len(capsys.readouterr().out.splitlines()) == len(cells.CELLS)
+    assert len(capsys.readouterr().out.splitlines()) == sum(1 for entry in cells.CELLS.values() if entry.ring)
     with pytest.raises(SystemExit):
         cells.main(["--kit", "nokit", "--rings"])
