@@ -51,6 +51,96 @@ ring. The source is routed on metal 1 to the ring, and the drain and gate are la
 body is the substrate, so the ring's net VSS is also the source and body of the device, and LVS has a device to
 match. Signoff's LVS cannot match a ring with no device inside at all.
 
+Capacitor array
+~~~~~~~~~~~~~~~
+
+``cap_array`` (``fieldsense/capacitors.py``) is Cp of the channel, rows and columns of 10 x 10 um MIM units in a
+ring of dummy units. The unit is Magic's ``sky130_fd_pr__cap_mim_m3_1`` on SKY130 and the SG13_dev PCell ``cmim``
+(model ``cap_cmim``) on SG13G2.
+Its abstract carries the top plate, the bottom plate and, on SKY130, the via3 column on the unit's right that brings
+the bottom plate up to metal4.
+
+- The MIM's lower metal (metal3, Metal5) is one plate under the whole array. It is BOT, which the channel grounds.
+- The top plates of each column are joined on the metal above the MIM (metal4, TopMetal1). One bus on that metal
+  crosses a middle row gap, joins the columns and leaves the ring on both sides. TOP is labelled at its left end.
+- Every dummy has its top plate tied to BOT, so LVS drops it as a shorted device. On SKY130 the tie is a metal4
+  bridge to the unit's own via3 column. On SG13G2 it is a TopVia1 outside the ring, 1 um off the top plate, which
+  keeps it 1.4 um from the nearest MIM contact (Magic's rules ask for 1.17 um).
+- The row gap of the bus is wider than the others, so that the bus keeps its space to the dummies' top metal where
+  it passes through the ring (m4.5ab, TM1.b).
+
+``sizing.cap_array`` picks the near-square array (as many columns as rows, or one more) whose capacitance at tt lies
+nearest 45 pF. A unit is 2 fF/um2 on (w + 0.15 um)(l + 0.15 um) on SKY130, and 1.5 fF/um2 on wl plus 40 aF/um of
+perimeter on SG13G2. ngspice gives the same unit capacitance to five digits (``tests/test_capacitors.py``).
+
+The kit-neutral netlist holds one topology for both kits, and the two kits' arrays for Cp differ. The test cell
+therefore takes the smaller one, 15 x 15, in both kits. This is the whole Cp array on SKY130 and 225 of the 289
+active units on SG13G2. The channel will face the same choice for its Cp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - unit outline and pitch
+     - 11.86 x 10.40 um, 13.06 x 11.60 um
+     - 11.20 x 11.20 um, 11.80 x 11.80 um
+   * - unit by hand
+     - 206.0 fF
+     - 151.6 fF
+   * - array for Cp, active and dummy units
+     - 15 x 15, 225 and 64
+     - 17 x 17, 289 and 72
+   * - Cp by hand and extracted
+     - 46.36 and 48.99 pF
+     - 43.81 and 44.42 pF
+   * - test cell, active and dummy units
+     - 15 x 15, 225 and 64
+     - 15 x 15, 225 and 64
+   * - test cell by hand and extracted
+     - 46.36 and 48.99 pF
+     - 34.11 and 34.60 pF
+   * - test cell area (CELL.area_um2)
+     - 43,387 um2
+     - 41,752 um2
+
+The extracted figures are ngspice's at 1 MHz and tt on the netlist of ``signoff extract signoff/channel_<kit>.toml
+cap_array``, through ``benches/cap_value.sp``, at commit 1e3973f. The SG13G2 17 x 17 array was built once at the same
+commit with ``capacitors.cap_array`` at its own shape, and signed off under a configuration that lists only that
+cell. Its area is 51,953 um2.
+
+The SKY130 extraction holds 2.63 pF of wiring from TOP to BOT. About 1.7 pF of it is metal4 over metal3 inside the
+MIMs (84 aF/um2 in Magic's rules, on 92 um2 a unit), although the MIM's top plate lies between the two. The extracted
+Cp is therefore about 6 % above the model's. The channel's slope does not depend on Cp, only the swing of Vc does.
+
+We timed the full Cp array of each kit alone, at commit 1e3973f. Build is the one-off build of the cell with its
+device. Each check is ``signoff run`` of a configuration that lists only cap_array, ``--only`` that check, wall time
+with the tool's start. The 8-core machine was shared, and repeated runs differed by up to a quarter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - SKY130, 15 x 15
+     - SG13G2, 17 x 17
+   * - build
+     - 2.3 s
+     - 4.8 s
+   * - drc
+     - 15.3 s
+     - 7.8 s
+   * - lvs
+     - 4.0 s
+     - 1.2 s
+   * - pex
+     - 3.6 s
+     - 1.1 s
+
+With the test cell, ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex`` took 16.6 s against 6.2 s without
+it on SKY130, and 6.5 s against 6.3 s on SG13G2. The full arrays add seconds, not minutes, to a kit's run, so time
+did not set the size of the test cell. Parasitics stay "c", so Magic extracts no resistance on this cell.
+
 Guard-ring check
 ----------------
 
