@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import primitives, resistors, sizing, switches, tech, topology
+from . import capacitors, primitives, resistors, sizing, switches, tech, topology
 from .topology import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +33,10 @@ RES_UNIT = 100e3              # ohm at tt
 RES_STRINGS = {"R1": 5, "R2": 12, "R3": 15}
 RES_DUMMIES = 1               # at each end of the row
 
+# CAP_ARRAY: Cp of the channel, a unit array in a ring of dummy units
+CAP_TARGET = 45e-12        # F
+CAP_W, CAP_L = 10.0, 10.0
+
 
 @dataclasses.dataclass(frozen=True)
 class Entry:
@@ -47,6 +51,7 @@ CELLS = {
     "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
     "tgate": Entry("transmission gate of one nhv and one phv device, each in a tap ring of its own", None, True),
     "res_ratio": Entry("R1, R2 and R3 of the channel, 5, 12 and 15 interleaved units of 100 kOhm", None, True),
+    "cap_array": Entry("MIM unit array of Cp in a ring of dummy units", None, True),
 }
 
 
@@ -60,6 +65,7 @@ def units(kit):
         "switch_n": Unit("nhv", SWITCH_N_W, SWITCH_N_L, name="switch_n"),
         "switch_p": Unit("phv", SWITCH_P_W, SWITCH_P_L, name="switch_p"),
         "res": sizing.resistor_unit(kit, RES_UNIT, "res").unit,
+        "cap": Unit("cmim", CAP_W, CAP_L, name="cap"),
     }
 
 
@@ -75,7 +81,15 @@ def build(kit, abstracts):
         primitives.ring_cell(kit, abstracts, "ring_p", RING_INNER, unit["ring"]),
         switches.transmission_gate(kit, abstracts, "tgate", unit["switch_n"], unit["switch_p"]),
         resistors.resistor_array(kit, abstracts, "res_ratio", unit["res"], RES_STRINGS, RES_DUMMIES),
+        capacitors.cap_array(kit, abstracts, "cap_array", unit["cap"], *cap_shape()),
     ]
+
+
+def cap_shape():
+    """Active rows and columns of cap_array: the smaller of the kits' arrays for Cp, so that one kit-neutral netlist
+    serves both kits."""
+    shapes = [sizing.cap_array(tech.load(name), CAP_TARGET, CAP_W, CAP_L) for name in sorted(tech.KITS)]
+    return min(shape.rows for shape in shapes), min(shape.columns for shape in shapes)
 
 
 def sizes(kit):

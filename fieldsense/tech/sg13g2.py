@@ -18,6 +18,7 @@ DEVICES = {
     "nhv": Device("sg13_hv_nmos", "nmosHV"),
     "phv": Device("sg13_hv_pmos", "pmosHV"),
     "rpoly": Device("rppd", "rppd"),
+    "cmim": Device("cap_cmim", "cmim"),
 }
 SIZE_SUFFIX = "u"             # the kit's subcircuits take metres, so 1 um is written 1u
 L_MAX = 10.0                  # valid range of the hv PSP models, um
@@ -58,6 +59,16 @@ def resistor_models(corner="typ"):
     return [f".lib {root}/models/cornerRES.lib res_{corner}", ".control", f"pre_osdi {root}/osdi/r3_cmc.osdi", ".endc"]
 
 
+CAP_CORNERS = {"tt": "cap_typ"}       # the passives corners come with the channel benches
+
+
+def cap_models(corner="tt"):
+    """The ngspice lines that load the MIM model at a corner."""
+    if corner not in CAP_CORNERS:
+        raise ValueError(f"no capacitor corner '{corner}': the corners are {', '.join(CAP_CORNERS)}")
+    return [f".lib {_root()}/ngspice/models/cornerCAP.lib {CAP_CORNERS[corner]}"]
+
+
 # MATCHING AND HAND MODEL
 # Threshold mismatch per device (V um) from sg13g2_moshv_mismatch.lib, and EKV constants fitted to
 # ngspice at 50 nA, tt, 27 C (the fit is logged in doc/design.rst).
@@ -67,6 +78,13 @@ SPECIFIC_CURRENT = {"nhv": 231e-9, "phv": 74e-9}
 # Local variation of rppd from resistors_mod_mismatch.lib (r3_cmc smm_rsh, smm_w and smm_l): sheet resistance
 # (relative, per um of sqrt(w l)), and width and length (um^1.5, taken over sqrt of the other dimension).
 RESISTOR_MISMATCH = {"sheet": 1.5e-2, "width": 0.01, "length": 0.01}
+
+# MIM CAPACITOR MODEL
+# cap_cmim of cornerCAP.lib, cap_typ: cmim_core's CJ (cap_carea) and CJSW.
+CMIM_AREA = 1.5e-15           # F/um2
+CMIM_PERIMETER = 40e-18       # F/um
+CMIM_GROW = 0.0               # um added to w and to l
+CMIM_RANGE = (1.14, 75.0)     # um, MIM.a and the side of MIM.g's 5625 um2
 
 # GDS LAYERS
 LAYERS = {
@@ -79,6 +97,8 @@ LAYERS = {
 LAYERS["diff"], LAYERS["poly"] = LAYERS["Activ"], LAYERS["GatPoly"]   # the roles abstract.read_mos looks up
 LAYERS.update({"SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0)})
 LAYERS["resistor"] = LAYERS["PolyRes"]
+LAYERS.update({"MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+               "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25)})
 # The kit draws no n implant: n+ is Activ wherever pSD is not.
 RING_CHECK = {"tap": LAYERS["Activ"], "diff": LAYERS["Activ"], "poly": LAYERS["GatPoly"], "cuts": [LAYERS["Cont"]],
               "straps": [(LAYERS["Metal1"], 100)], "labels": [LAYERS["Metal1.text"], LAYERS["Metal1.pin"]],
@@ -118,6 +138,15 @@ RPOLY_DW = 0.012              # um, weff - w
 RPOLY_HEAD = (35.0, 0.0)      # ohm um and um: each contact is 35/w
 RPOLY_GRID = 0.005            # um
 RPOLY_SPACE = 180             # nm between bodies, the PCell's least poly space (PSmin) between stripes
+
+# MIM ARRAY
+CMIM_LAYERS = {"cap": LAYERS["MIM"], "top": LAYERS["TopMetal1"], "bottom": LAYERS["Metal5"], "cut": LAYERS["Vmim"]}
+CMIM_METALS = {"top": "TopMetal1", "bottom": "Metal5"}
+CAP_GAP = (600, 600)          # nm between unit outlines, so 1.72 um between top plates (TM1.b)
+CAP_BUS = (2000, 1640)        # width of the TOP bus on TopMetal1 and its space to the top plates (TM1.b)
+# A dummy ties its top plate down to Metal5 through one TopVia1 outside the MIM. Magic's rules keep a TopVia1
+# 1.17 um from any MIM contact, so the via stands 1 um off the plate, 1.4 um from the nearest contact.
+CAP_TIE = {"cut": "TopVia1", "size": 420, "gap": 1000, "pad": 1640, "upper": 420, "lower": 100}
 
 # RULES (nm)
 CONT = 160                    # Cnt.a
@@ -237,13 +266,21 @@ def _rpoly_parameters(kind, w, l):
     return {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}
 
 
-def _keep(path, name, target):
+def _cmim_parameters(kind, w, l):
+    low, high = CMIM_RANGE
+    if not (low <= w <= high and low <= l <= high):
+        raise ValueError(f"{kind} {w}/{l} lies outside the MIM rules' range ({low} to {high} um)")
+    return {"w": f"{w:g}u", "l": f"{l:g}u"}
+
+
+def _copy(path, name, target):
     shutil.copyfile(path, target)
 
 
 # PCell parameters of each kind drawn, and the step that finishes its cell
 DRAWN = {"nhv": (_mos_parameters, _wrap), "phv": (_mos_parameters, _wrap)}
-DRAWN["rpoly"] = (_rpoly_parameters, _keep)
+DRAWN["rpoly"] = (_rpoly_parameters, _copy)
+DRAWN["cmim"] = (_cmim_parameters, _copy)
 
 
 def generate_devices(requests, folder):
