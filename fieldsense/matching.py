@@ -8,6 +8,7 @@ from . import cells, sizing, tech
 
 FACTOR = 2.0     # a hand figure and its Monte Carlo must agree within this, either way
 MIRROR_ROWS = {"mirror_mc_10n": 10e-9, "mirror_mc_50n": 50e-9, "mirror_mc_70n": 70e-9}   # A in each unit
+RESISTOR_ROWS = {"res_mc_r2_r1": ("R2", "R1"), "res_mc_r3_r1": ("R3", "R1")}              # strings of each ratio
 
 
 class MatchingError(ValueError):
@@ -20,6 +21,10 @@ def hand_figures(kit):
     figures = {}
     for row, current in MIRROR_ROWS.items():
         figures[row] = sizing.ratio_sigma(kit, unit.kind, current, unit.w, unit.l, unit.stack, cells.MIRROR_INPUTS)
+    resistor = cells.units(kit)["res"]
+    for row, (string, reference) in RESISTOR_ROWS.items():
+        figures[row] = sizing.resistor_ratio_sigma(kit, resistor.w, resistor.l, cells.RES_STRINGS[string],
+                                                   cells.RES_STRINGS[reference])
     return figures
 
 

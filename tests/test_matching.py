@@ -72,6 +72,11 @@ def test_mirror_figures_grow_as_the_current_falls(kit):
     assert hand["mirror_mc_10n"] > hand["mirror_mc_50n"] > hand["mirror_mc_70n"] > 0
 
 
+def test_resistor_figures_fall_with_the_longer_string(kit):
+    hand = matching.hand_figures(kit)
+    assert hand["res_mc_r2_r1"] > hand["res_mc_r3_r1"] > 0
+
+
 def test_resistor_sigma_by_hand(kit):
     constants = kit.RESISTOR_MISMATCH
     expected = math.sqrt((constants["sheet"] / 10) ** 2 + (constants["width"] / math.sqrt(50) / 2) ** 2
