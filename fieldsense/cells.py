@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import math
 import sys
 from pathlib import Path
 
@@ -34,8 +35,10 @@ RES_STRINGS = {"R1": 5, "R2": 12, "R3": 15}
 RES_DUMMIES = 1               # at each end of the row
 
 # CAP_ARRAY: Cp of the channel, a unit array in a ring of dummy units
+# One kit-neutral netlist holds one unit count, so the count comes from a 10 um trial unit (the smaller of the
+# kits' arrays), and each kit then sizes its square unit to bring that count to the target.
 CAP_TARGET = 45e-12        # F
-CAP_W, CAP_L = 10.0, 10.0
+CAP_W, CAP_L = 10.0, 10.0  # um, the trial unit
 
 
 @dataclasses.dataclass(frozen=True)
@@ -65,7 +68,7 @@ def units(kit):
         "switch_n": Unit("nhv", SWITCH_N_W, SWITCH_N_L, name="switch_n"),
         "switch_p": Unit("phv", SWITCH_P_W, SWITCH_P_L, name="switch_p"),
         "res": sizing.resistor_unit(kit, RES_UNIT, "res").unit,
-        "cap": Unit("cmim", CAP_W, CAP_L, name="cap"),
+        "cap": Unit("cmim", *[sizing.cap_unit(kit, CAP_TARGET / math.prod(cap_shape()))] * 2, name="cap"),
     }
 
 
@@ -86,8 +89,7 @@ def build(kit, abstracts):
 
 
 def cap_shape():
-    """Active rows and columns of cap_array: the smaller of the kits' arrays for Cp, so that one kit-neutral netlist
-    serves both kits."""
+    """Active rows and columns of cap_array: the smaller of the kits' arrays of the trial unit for Cp."""
     shapes = [sizing.cap_array(tech.load(name), CAP_TARGET, CAP_W, CAP_L) for name in sorted(tech.KITS)]
     return min(shape.rows for shape in shapes), min(shape.columns for shape in shapes)
 

@@ -207,3 +207,20 @@ def cap_array(kit, target, w, l):
             if shape.total >= target:
                 return best
         rows += 1
+
+
+def cap_unit(kit, target, grid=0.05):
+    """The side (um) on grid of the square MIM unit whose capacitance at tt lies nearest target (F)."""
+    if not 0 < target < math.inf:
+        raise ValueError(f"a unit capacitance target of {target} F")
+    area, perimeter, grow = kit.CMIM_AREA, kit.CMIM_PERIMETER, kit.CMIM_GROW
+    # area (s + grow)^2 + 4 perimeter s = target
+    b = 2 * area * grow + 4 * perimeter
+    c = area * grow ** 2 - target
+    exact = (-b + math.sqrt(b * b - 4 * area * c)) / (2 * area)
+    low = math.floor(exact / grid) * grid
+    sides = [round(side, 6) for side in (low, low + grid) if side > 0]
+    if not sides:
+        raise ValueError(f"{target} F needs a MIM unit smaller than the {grid} um grid")
+    return min(sides, key=lambda side: (abs(unit_capacitance(kit, side, side) - target), side))
+

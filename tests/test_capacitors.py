@@ -95,6 +95,25 @@ def test_missing_target_fails(kit):
         sizing.cap_array(kit, None, 10, 10)
 
 
+def test_unit_brings_the_test_cell_to_cp(kit):
+    unit = cells.units(kit)["cap"]
+    assert unit.w == unit.l
+    total = sizing.unit_capacitance(kit, unit.w, unit.l) * math.prod(cells.cap_shape())
+    assert total == pytest.approx(cells.CAP_TARGET, rel=0.005)
+
+
+@pytest.mark.parametrize("target, side", [(9.0, 3.0), (9.3, 3.05), (9.151, 3.0), (9.152, 3.05), (0.0025, 0.05)])
+def test_unit_side_is_the_nearest_on_the_grid(target, side):
+    # A square of side s holds s * s on the fake kit, so 9.15125 lies midway between 3.0 um (9.0) and 3.05 um (9.3025).
+    assert sizing.cap_unit(fake_kit(), target) == pytest.approx(side)
+
+
+@pytest.mark.parametrize("target", [0, -1e-15, math.nan, math.inf])
+def test_unit_side_refuses_a_bad_target(kit, target):
+    with pytest.raises(ValueError):
+        sizing.cap_unit(kit, target)
+
+
 def test_test_cell_is_the_smaller_array():
     assert cells.cap_shape() == tuple(min(shape) for shape in zip(*CP_SHAPES.values()))
 
@@ -163,7 +182,8 @@ def test_generated_units_read_back(kit):
     device = built_unit(kit)
     top, bottom = device.pin("top"), device.pin("bottom")
     assert bottom[0] <= top[0] and bottom[1] <= top[1] and top[2] <= bottom[2] and top[3] <= bottom[3]
-    assert abs((top[2] - top[0]) - cells.CAP_W * 1000) <= 500 and abs((top[3] - top[1]) - cells.CAP_L * 1000) <= 500
+    unit = cells.units(kit)["cap"]
+    assert abs((top[2] - top[0]) - unit.w * 1000) <= 500 and abs((top[3] - top[1]) - unit.l * 1000) <= 500
     assert ("riser" in device.pins) == (kit.CAP_TIE is None)
     assert (device.pins["top"][0], device.pins["bottom"][0]) == tuple(name for name, _ in PLATES[kit.NAME])
     assert (kit.CMIM_LAYERS["top"], kit.CMIM_LAYERS["bottom"]) == tuple(layer for _, layer in PLATES[kit.NAME])
@@ -290,7 +310,8 @@ def test_netlist_and_facts_agree_with_the_shape(kit):
     rows, columns = cells.cap_shape()
     dummies = 2 * (rows + columns) + 4
     lines = [line.split() for line in built(kit, "netlists", "cap_array.spice").read_text().splitlines() if line.startswith("x")]
-    size = (kit.DEVICES["cmim"].model, f"w={cells.CAP_W:g}{kit.SIZE_SUFFIX}", f"l={cells.CAP_L:g}{kit.SIZE_SUFFIX}")
+    unit = cells.units(kit)["cap"]
+    size = (kit.DEVICES["cmim"].model, f"w={unit.w:g}{kit.SIZE_SUFFIX}", f"l={unit.l:g}{kit.SIZE_SUFFIX}")
     assert {tuple(words[3:]) for words in lines} == {size}
     assert sum(1 for words in lines if words[1:3] == ["TOP", "BOT"]) == rows * columns
     assert sum(1 for words in lines if words[1:3] == ["BOT", "BOT"]) == dummies
