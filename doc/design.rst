@@ -162,6 +162,153 @@ got 0.389 % and 0.373 % against 0.394 % and 0.399 % by hand, while its seeds 1 t
 A 30-sample estimate is therefore worth about 13 % (finding R7), which the 0.45 % target leaves room for. The second
 units meet every row in both kits, with the least margin at 10 nA on SKY130 (0.464 % against 0.5 %).
 
+Resistor ratio
+~~~~~~~~~~~~~~
+
+``benches/res_mc.sp`` holds 0.8 V across R1, about mid-scale Vsen, and 1.2 V across R2 and R3, about VBG, with each
+string's lower end and the substrate at 0 V, and prints R2/R1 and R3/R1 from the currents. Both kits' statistical
+models hold resistor mismatch. On SKY130 it is the body term of res_xhigh_po, 4.64 % um over the root of w l
+(models_global.spice), and on SG13G2 the r3_cmc local variation of rppd, 1.5 % um on the sheet and 0.01 um^1.5 on
+each of w and l (resistors_mod_mismatch.lib). The hand figure takes the unit's sigma over the root of each string's
+count, so R2/R1 spreads by the unit's sigma times the root of 1/12 + 1/5. The unit sigma is 0.23 % on SKY130 and
+0.21 % on SG13G2, where the width term is nearly as large as the sheet term.
+
+Library by kit
+~~~~~~~~~~~~~~
+
+The measured sigmas come from ``signoff sim signoff/channel_<kit>.toml mirror_mc res_mc --samples 30 --corner tt``
+on the extracted cells, the mirror at commit 91bc1cc and the resistors at commit 52abe0e. ``signoff run`` gives
+the same figures in CI, since the seeds are fixed. The hand sigmas come from ``python -m fieldsense.matching``, and
+the areas from ``signoff run signoff/channel_<kit>.toml --only drc,lvs,pex`` at commit 94df0a6.
+
+.. list-table:: SKY130
+   :header-rows: 1
+
+   * - test cell
+     - unit
+     - figure
+     - measured sigma
+     - hand sigma
+     - area
+   * - mirror_1to20
+     - 9 x 5/19 um nhv, cascode 5/2 um
+     - ratio at 10 nA
+     - 0.464 %
+     - 0.446 %
+     - 32,339 um2
+   * -
+     -
+     - ratio at 50 nA
+     - 0.306 %
+     - 0.272 %
+     -
+   * -
+     -
+     - ratio at 70 nA
+     - 0.273 %
+     - 0.240 %
+     -
+   * - res_ratio
+     - res_xhigh_po 2.85/139.63 um, 100 kOhm
+     - R2/R1
+     - 0.122 %
+     - 0.124 %
+     - 17,348 um2
+   * -
+     -
+     - R3/R1
+     - 0.113 %
+     - 0.120 %
+     -
+   * - cap_array
+     - cap_mim_m3_1 9.85 x 9.85 um, 225 units
+     -
+     -
+     -
+     - 42,329 um2
+   * - tgate
+     - nhv and phv 1/0.5 um
+     -
+     -
+     -
+     - 72 um2
+   * - pair_cc
+     - phv 4/1 um
+     -
+     -
+     -
+     - 408 um2
+   * - ring_p
+     - nhv 2/1 um
+     -
+     -
+     -
+     - 134 um2
+
+.. list-table:: SG13G2
+   :header-rows: 1
+
+   * - test cell
+     - unit
+     - figure
+     - measured sigma
+     - hand sigma
+     - area
+   * - mirror_1to20
+     - 15 x 5/10 um nhv, cascode 5/2 um
+     - ratio at 10 nA
+     - 0.448 %
+     - 0.431 %
+     - 30,379 um2
+   * -
+     -
+     - ratio at 50 nA
+     - 0.271 %
+     - 0.275 %
+     -
+   * -
+     -
+     - ratio at 70 nA
+     - 0.242 %
+     - 0.244 %
+     -
+   * - res_ratio
+     - rppd 0.5/196.645 um, 100 kOhm
+     - R2/R1
+     - 0.106 %
+     - 0.111 %
+     - 5,454 um2
+   * -
+     -
+     - R3/R1
+     - 0.090 %
+     - 0.107 %
+     -
+   * - cap_array
+     - cmim 11.5 x 11.5 um, 225 units
+     -
+     -
+     -
+     - 52,658 um2
+   * - tgate
+     - nhv and phv 1/0.5 um
+     -
+     -
+     -
+     - 90 um2
+   * - pair_cc
+     - phv 4/1 um
+     -
+     -
+     -
+     - 588 um2
+   * - ring_p
+     - nhv 2/1 um
+     -
+     -
+     -
+     - 127 um2
+
 Cascode bias
 ------------
 
@@ -169,12 +316,11 @@ VCASC sets the drain of each unit's stack, so it must be high enough to keep the
 keep the cascode device saturated at the lowest output voltage. The window below is the range of VCASC in which the
 ratio of ``mirror_1to20`` stays within 0.1 % of its flat value over Vout 0.8 to 1.9 V, with 1 uA into IN (50 nA a
 unit). The flat value is the ratio with OUT held at V(IN), where input and output units see the same terminal
-voltages. It came out at 1/20 within 2e-9 at every point. VCASC never exceeds the corner's supply, so a window that
-holds up to the supply ends there.
+voltages. VCASC never exceeds the corner's supply, so a window that holds up to the supply ends there.
 
 The figures come from ``signoff sim signoff/channel_<kit>.toml mirror_vcasc --corner <corner>`` on the extracted
-mirror, at commit 418a21f. The bench sweeps VCASC from 0.4 to 3.6 V in 50 mV steps and Vout in 20 mV steps, and
-``python -m fieldsense.studies vcasc`` finds the window, so each edge is known to 50 mV.
+mirror of the units as built, at commit 91bc1cc. The bench sweeps VCASC from 0.4 to 3.6 V in 50 mV steps and Vout
+in 20 mV steps, and ``python -m fieldsense.studies vcasc`` finds the window, so each edge is known to 50 mV.
 
 .. list-table::
    :header-rows: 1
@@ -185,41 +331,42 @@ mirror, at commit 418a21f. The bench sweeps VCASC from 0.4 to 3.6 V in 50 mV ste
      - SG13G2 window
      - SG13G2 V(IN)
    * - tt
-     - 1.00 to 3.10 V
-     - 1.016 V
-     - 0.80 to 2.25 V
-     - 0.725 V
+     - 0.90 to 3.30 V (supply)
+     - 1.000 V
+     - 0.80 to 3.30 V (supply)
+     - 0.743 V
    * - ss_cold
-     - 1.10 to 2.70 V (supply)
-     - 1.089 V
-     - 0.90 to 2.30 V
-     - 0.820 V
+     - 1.00 to 2.70 V (supply)
+     - 1.077 V
+     - 0.90 to 2.70 V (supply)
+     - 0.836 V
    * - ss_hot
-     - 0.95 to 2.70 V (supply)
-     - 0.959 V
-     - 0.75 to 2.55 V
-     - 0.696 V
-   * - ff_cold
-     - 1.05 to 3.15 V
-     - 1.046 V
-     - 0.80 to 2.00 V
+     - 0.85 to 2.70 V (supply)
+     - 0.932 V
+     - 0.75 to 2.70 V (supply)
      - 0.719 V
+   * - ff_cold
+     - 0.95 to 3.60 V (supply)
+     - 1.035 V
+     - 0.80 to 2.45 V
+     - 0.734 V
    * - ff_hot
-     - 0.90 to 2.75 V
-     - 0.912 V
-     - 0.65 to 2.25 V
-     - 0.598 V
+     - 0.80 to 3.60 V (supply)
+     - 0.888 V
+     - 0.65 to 3.60 V (supply)
+     - 0.619 V
 
-By the ratio alone, the reference module must deliver VCASC between 1.10 and 2.70 V on SKY130 and between 0.90 and
-2.00 V on SG13G2 at every locked corner. The ratio holds well past the point where the input cascode leaves
-saturation, because the long stack alone holds it. Keeping both cascodes saturated at every corner narrows the
-window to 1.06 to 1.70 V on SKY130 and 0.86 to 0.96 V on SG13G2 (the design review's figures, finding C6), so the
-reference module derives VCASC from a replica that tracks V(IN). The lower edge follows V(IN), which is the gate voltage of the stack, and lies about
-10 mV (SKY130) to 80 mV (SG13G2) above it at ss_cold. Below the window the stack is not saturated, and above it the
-cascodes are no longer saturated, so the stack drains follow Vout. On both sides the ratio rises with Vout and is
-worst at 1.9 V in the five sweeps we read just outside an edge (SG13G2 ss_cold at both edges and ff_cold at the upper
-one, SKY130 ss_cold at the lower and ff_hot at the upper). On SKY130 the slow corners'
-window ends at the 2.7 V supply.
+By the ratio alone, the reference module must deliver VCASC between 1.00 and 2.70 V on SKY130 and between 0.90 and
+2.45 V on SG13G2 at every locked corner. The ratio holds well past the point where the input cascode leaves
+saturation, because the long stack alone holds it. Below the window the stack is not saturated, and above it the
+cascodes are no longer saturated, so the stack drains follow Vout. The reference module therefore derives VCASC
+from a replica that tracks V(IN), the gate voltage of the stack (finding C6), and the Monte Carlo bench holds VCASC
+at V(IN) + 0.2 V. At ss_cold the lower edge lies 77 mV below V(IN) on SKY130 and 64 mV above it on SG13G2.
+
+The first units (6 x 3/20 um and 10 x 4/10 um, at commit 418a21f) gave narrower windows, 1.10 to 2.70 V on SKY130 and
+0.90 to 2.00 V on SG13G2. For them the design review found that keeping both cascodes saturated at every corner
+narrows the window to 1.06 to 1.70 V and 0.86 to 0.96 V. That saturation window has not been worked out again for the
+units as built.
 
 Cost of a conversion
 --------------------
@@ -235,12 +382,37 @@ With ngspice's default sparse solver a cold SG13G2 run costs about 13 times a wa
 goes into refactoring the matrix. KLU removes that, so the cost bench solves with ``.option klu``, and the channel
 benches must do the same.
 
-The figures below are seconds of analysis per simulated millisecond, from
+The figures are seconds of analysis per simulated millisecond, from
 ``signoff sim signoff/channel_<kit>.toml mirror_cost --corner <corner> --at tmax=<cap>``, one ngspice thread, three
-runs at a time on this 8-core machine. The default-solver runs are at commit 984670e and the KLU runs at commit
-c866686 (the same deck with ``.option klu``). Repeated runs of one deck differ by up to 20 %, and more when the
-machine is busy (the SKY130 tt run at 2 us reads 0.54 against 0.34 to 0.37 at every other corner). The extracted
-mirror holds 161 devices on SKY130 and 253 on SG13G2.
+runs at a time on this 8-core machine. Repeated runs of one deck differ by up to 20 %, and more when the machine is
+busy. For the units as built (230 devices on SKY130, 368 on SG13G2) the runs are at commit 91bc1cc, with KLU and the
+2 us cap, while three other workers shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SKY130 KLU, 2 us
+     - SG13G2 KLU, 2 us
+   * - tt
+     - 0.49
+     - 1.87
+   * - ss_cold
+     - 0.58
+     - 1.87
+   * - ss_hot
+     - 0.46
+     - 2.05
+   * - ff_cold
+     - 0.53
+     - 2.07
+   * - ff_hot
+     - 0.50
+     - 1.98
+
+The first units (161 and 253 devices) were timed with the default solver at commit 984670e and with KLU at commit
+c866686 (the same deck with ``.option klu``). In those runs the SKY130 tt run at 2 us read 0.54 against 0.34 to 0.37
+at every other corner.
 
 .. list-table::
    :header-rows: 1
@@ -293,45 +465,47 @@ CI estimate
 
 We take the channel as both 1:20 mirrors and about 100 other devices, with the PMOS mirror of the V-I converter
 counted at the NMOS mirror's device count, and scale the cost per device from the mirror at the kit's slowest corner
-above. One kit's CI holds about 205 conversions of 4 ms (architecture, Budgets), 57 of them at -40 C. Model
-loading, build, DRC, LVS and extraction come on top. Today's CI run without any bench takes about 4 minutes on
-8 cores.
+with KLU and the 2 us cap. One kit's CI holds about 205 conversions of 4 ms (architecture, Budgets), 57 of them at
+-40 C. Model loading, build, DRC, LVS and extraction come on top. Today's CI run without any channel bench takes
+about 5 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - SKY130
-     - SG13G2
+     - SKY130, first unit
+     - SKY130, as built
+     - SG13G2, first unit
+     - SG13G2, as built
    * - channel devices
      - 422
+     - 560
      - 606
-   * - s per conversion, KLU, 1 us cap
-     - 9.6
-     - 29.7
+     - 836
    * - s per conversion, KLU, 2 us cap
      - 5.6
+     - 5.7
      - 15.9
-   * - core-seconds per kit, KLU, 1 us cap
-     - 1,960
-     - 6,100
+     - 18.8
    * - core-seconds per kit, KLU, 2 us cap
      - 1,150
+     - 1,160
      - 3,250
+     - 3,860
 
-With KLU and the 1 us cap the benches of both kits take 8,060 core-seconds, which is 17 minutes on 8 cores and
-67 minutes on 2 cores, past the 60 minute budget before anything else runs. With KLU and the 2 us cap they take
-4,400 core-seconds, which is 9 minutes on 8 cores and 37 minutes on 2 cores. With the default solver the 57 cold
-SG13G2 conversions alone would cost about 190 s each at 2 us, and SG13G2 about 13,000 core-seconds in all. SG13G2
-costs three quarters of the budget, because its PSP devices cost two to three times as much each and its unit holds
-ten devices against six.
+With the units as built the benches of both kits take about 5,020 core-seconds, which is 10 minutes on 8 cores and
+42 minutes on 2 cores, against 4,400 core-seconds for the first units. The SKY130 cost per device fell about as much
+as its count rose, which is within the spread of repeated runs. SG13G2 costs three quarters of the budget, because
+its PSP devices cost two to three times as much each and its unit holds fifteen devices against nine. With KLU and
+the 1 us cap, measured only on the first units, the benches already took 67 minutes on 2 cores. With the default
+solver the 57 cold SG13G2 conversions of the first units would have cost about 190 s each at 2 us.
 
 Levers tried on SG13G2
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each attempt below was built with the named change to ``fieldsense/cells.py`` (not committed), extracted with
-``signoff extract`` and timed at tt with the default solver, from commit 3206a93, in one sequence with the unit as
-built at commit 418a21f. The channel cost scales the mirror as in the CI estimate.
+These attempts were made on the first units, before the sizing moved to 10 nA. Each was built with the named change
+to ``fieldsense/cells.py`` (not committed), extracted with ``signoff extract`` and timed at tt with the default
+solver, from commit 3206a93, in one sequence with the unit as built at commit 418a21f. The channel cost scales the mirror as in the CI estimate.
 
 .. list-table::
    :header-rows: 1
@@ -373,10 +547,10 @@ built at commit 418a21f. The channel cost scales the mirror as in the CI estimat
      - 29.7 and 15.9
      - none
 
-The 2 us run of the 0.5 % attempt is no faster than the unit as built, which is within the spread of repeated runs.
+The 2 us run of the 0.5 % attempt is no faster than the unit then built, which is within the spread of repeated runs.
 No attempt brings SG13G2 to the 6 s per conversion of review finding R8. We take KLU and the 2 us step cap. Both kits
-then fit the 60 minute budget on 2 cores with the units as built, and the other levers would cost Cp area or MC
-margin. Finding C5 in the design review records this, and the width comparison against a 0.1 us run, which the
+then fit the 60 minute budget on 2 cores by estimate, with the first units and with the units as built, and the other
+levers would cost Cp area or MC margin. Sizing at 10 nA took the MC margin that the 0.5 % target would have spent. Finding C5 in the design review records this, and the width comparison against a 0.1 us run, which the
 architecture asks for once outside CI, decides whether the 2 us cap holds.
 
 Transmission gate

@@ -57,13 +57,16 @@ First review
      - res_xhigh_po_0p35 gives 1.1 % on R2/R1 against 0.2 %.
      - serious
      - The SKY130 unit is res_xhigh_po_2p85 or 1p41; SG13G2 uses rppd.
-     - Not built yet: ``unbuilt:primitive:resistor_array``.
+     - ``res_ratio`` holds R1 to R3 as interleaved strings of one res_xhigh_po 2.85 um unit (rppd 0.5 um on
+       SG13G2). The rows ``res_mc_r2_r1`` and ``res_mc_r3_r1`` hold its 30-sample Monte Carlo to 0.2 %, and
+       ``make check-matching`` holds each to its hand figure within a factor of 2.
    * - R7
      - A 30-sample estimate scatters by about 13 %, so a design on the 1.33 % budget fails for about 15 % of
        seeds.
      - serious
      - The design is budgeted to 1.0 % at 1 sigma.
-     - Not built yet: ``channel_sky130:spec:mc_slope*``.
+     - In part. The library's mismatch rows are sized with room for the scatter: the mirror unit to 0.45 % at its
+       least current against the 0.5 % row. The channel's own row is held by ``channel_sky130:spec:mc_slope*``.
    * - R8
      - At a 0.1 us step cap, 410 conversions take 5.8 h on two cores.
      - serious
@@ -79,7 +82,8 @@ First review
      - 45 pF of 10 um units with a dummy ring takes about 42,000 um2 on SKY130, not 25,000.
      - minor
      - The hand analysis keeps an area table per kit.
-     - Not built yet: ``unbuilt:study:hand_analysis``.
+     - In part. ``cap_array`` holds the 45 pF of Cp and takes 42,329 um2 on SKY130 and 52,658 um2 on SG13G2. The
+       area table is not built yet: ``unbuilt:study:hand_analysis``.
 
 Second review
 -------------

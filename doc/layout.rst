@@ -158,8 +158,8 @@ SG13G2).
 Capacitor array
 ~~~~~~~~~~~~~~~
 
-``cap_array`` (``fieldsense/capacitors.py``) is Cp of the channel, rows and columns of 10 x 10 um MIM units in a
-ring of dummy units. The unit is Magic's ``sky130_fd_pr__cap_mim_m3_1`` on SKY130 and the SG13_dev PCell ``cmim``
+``cap_array`` (``fieldsense/capacitors.py``) is Cp of the channel, rows and columns of square MIM units of about
+10 um in a ring of dummy units. The unit is Magic's ``sky130_fd_pr__cap_mim_m3_1`` on SKY130 and the SG13_dev PCell ``cmim``
 (model ``cap_cmim``) on SG13G2.
 Its abstract carries the top plate, the bottom plate and, on SKY130, the via3 column on the unit's right that brings
 the bottom plate up to metal4.
@@ -173,13 +173,12 @@ the bottom plate up to metal4.
 - The row gap of the bus is wider than the others, so that the bus keeps its space to the dummies' top metal where
   it passes through the ring (m4.5ab, TM1.b).
 
-``sizing.cap_array`` picks the near-square array (as many columns as rows, or one more) whose capacitance at tt lies
-nearest 45 pF. A unit is 2 fF/um2 on (w + 0.15 um)(l + 0.15 um) on SKY130, and 1.5 fF/um2 on wl plus 40 aF/um of
-perimeter on SG13G2. ngspice gives the same unit capacitance to five digits (``tests/test_capacitors.py``).
-
-The kit-neutral netlist holds one topology for both kits, and the two kits' arrays for Cp differ. The test cell
-therefore takes the smaller one, 15 x 15, in both kits. This is the whole Cp array on SKY130 and 225 of the 289
-active units on SG13G2. The channel will face the same choice for its Cp.
+The kit-neutral netlist holds one unit count for both kits, so the count and the unit are sized in two steps.
+``sizing.cap_array`` first picks the near-square array (as many columns as rows, or one more) of a 10 x 10 um trial
+unit whose capacitance at tt lies nearest 45 pF, in each kit, and the smaller of the two arrays is taken, 15 x 15.
+``sizing.cap_unit`` then sizes each kit's square unit, on a 50 nm grid, so that 225 units hold 45 pF. A unit is
+2 fF/um2 on (w + 0.15 um)(l + 0.15 um) on SKY130, and 1.5 fF/um2 on wl plus 40 aF/um of perimeter on SG13G2. ngspice
+gives the same unit capacitance to five digits (``tests/test_capacitors.py``).
 
 .. list-table::
    :header-rows: 1
@@ -187,38 +186,36 @@ active units on SG13G2. The channel will face the same choice for its Cp.
    * - figure
      - SKY130
      - SG13G2
+   * - trial array of 10 um units for 45 pF
+     - 15 x 15
+     - 17 x 17
+   * - unit
+     - 9.85 x 9.85 um, 200.0 fF
+     - 11.5 x 11.5 um, 200.2 fF
    * - unit outline and pitch
-     - 11.86 x 10.40 um, 13.06 x 11.60 um
-     - 11.20 x 11.20 um, 11.80 x 11.80 um
-   * - unit by hand
-     - 206.0 fF
-     - 151.6 fF
-   * - array for Cp, active and dummy units
-     - 15 x 15, 225 and 64
-     - 17 x 17, 289 and 72
+     - 11.71 x 10.25 um, 12.91 x 11.45 um
+     - 12.70 x 12.70 um, 13.30 x 13.30 um
+   * - active and dummy units
+     - 225 and 64
+     - 225 and 64
    * - Cp by hand and extracted
-     - 46.36 and 48.99 pF
-     - 43.81 and 44.42 pF
-   * - test cell, active and dummy units
-     - 15 x 15, 225 and 64
-     - 15 x 15, 225 and 64
-   * - test cell by hand and extracted
-     - 46.36 and 48.99 pF
-     - 34.11 and 34.60 pF
-   * - test cell area (CELL.area_um2)
-     - 43,387 um2
-     - 41,752 um2
+     - 45.00 and 47.56 pF
+     - 45.05 and 45.58 pF
+   * - cap_array.area_um2
+     - 42,329 um2
+     - 52,658 um2
 
 The extracted figures are ngspice's at 1 MHz and tt on the netlist of ``signoff extract signoff/channel_<kit>.toml
-cap_array``, through ``benches/cap_value.sp``, at commit 1e3973f. The SG13G2 17 x 17 array was built once at the same
-commit with ``capacitors.cap_array`` at its own shape, and signed off under a configuration that lists only that
-cell. Its area is 51,953 um2.
+cap_array``, through ``benches/cap_value.sp``, and the areas come from ``signoff run signoff/channel_<kit>.toml --only
+drc,lvs,pex``, both at commit 94df0a6. Until that commit the unit was 10 x 10 um in both kits, and the SG13G2 test
+cell held 225 of the 289 units that its Cp needed (34.1 pF).
 
-The SKY130 extraction holds 2.63 pF of wiring from TOP to BOT. About 1.7 pF of it is metal4 over metal3 inside the
-MIMs (84 aF/um2 in Magic's rules, on 92 um2 a unit), although the MIM's top plate lies between the two. The extracted
-Cp is therefore about 6 % above the model's. The channel's slope does not depend on Cp, only the swing of Vc does.
+The SKY130 extraction holds about 2.6 pF of wiring from TOP to BOT. About 1.7 pF of it is metal4 over metal3 inside
+the MIMs (84 aF/um2 in Magic's rules, on 92 um2 a unit), although the MIM's top plate lies between the two. The
+extracted Cp is therefore about 6 % above the model's. The channel's slope does not depend on Cp, only the swing of
+Vc does.
 
-We timed the full Cp array of each kit alone, at commit 1e3973f. Build is the one-off build of the cell with its
+We timed the full Cp array of each kit alone with the 10 um unit, at commit 1e3973f. Build is the one-off build of the cell with its
 device. Each check is ``signoff run`` of a configuration that lists only cap_array, ``--only`` that check, wall time
 with the tool's start. The 8-core machine was shared, and repeated runs differed by up to a quarter.
 
