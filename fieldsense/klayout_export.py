@@ -16,7 +16,8 @@ class KLayoutError(BatchError):
 
 def run(script, folder, stem, klayout_path):
     """Run a Python script in batch KLayout inside folder, with KLAYOUT_PATH at klayout_path."""
-    environment = {**os.environ, "KLAYOUT_PATH": str(klayout_path)}
+    # The kit's PCell library writes fixed-name module files to the temp folder, so two runs at once would collide.
+    environment = {**os.environ, "KLAYOUT_PATH": str(klayout_path), "TMPDIR": str(Path(folder).resolve())}
     return batch.run("KLayout", ["klayout", "-zz", "-r"], script + f"\nprint({DONE!r})\n", folder, stem, "py", environment)
 
 

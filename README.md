@@ -10,7 +10,7 @@ process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2). Two commands set it up:
 
 ```
 make        # builds every netlist and layout of both kits into build/, creating .venv on first use
-make test   # runs the unit tests, the guard-ring check and signoff run on both configurations
+make test   # runs the unit tests, the guard-ring check, signoff run on both configurations and the matching check
 ```
 
 `signoff run signoff/channel_sky130.toml` and `signoff run signoff/channel_sg13g2.toml` are the sign-off. Only a
@@ -28,9 +28,9 @@ them beside it.
 
 | folder | contents |
 |---|---|
-| fieldsense/ | kit modules (tech/), device abstracts, the laygo2 canvas, primitives, test cells, topology, sizing, checks, study post steps |
+| fieldsense/ | kit modules (tech/), device abstracts, the laygo2 canvas, primitives (mirror, pair, ring, resistor and capacitor arrays, transmission gate), test cells, topology, sizing, checks, study post steps |
 | netlists/ | kit-neutral SPICE of each cell, written by `make netlists` from fieldsense/cells.py |
-| benches/ | ngspice decks with a title line, as signoff reads them: the sizing tests' decks and the mirror studies |
+| benches/ | ngspice decks with a title line, as signoff reads them: the Monte Carlo rows, the sizing tests' decks and the studies |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, layout notes and the design review |
 | tests/ | pytest; cases/ holds our own test inputs, faults/ the planted faults |
@@ -39,10 +39,18 @@ Each cell's layout and its kit netlist come from one description: the primitive 
 the kit-neutral netlist, `make` refuses to build when netlists/ differs from it, and the kit netlist that LVS reads
 is written from netlists/.
 
+## Matching
+
+Our own rows hold the 30-sample Monte Carlo of `mirror_1to20` (benches/mirror_mc.sp) and `res_ratio`
+(benches/res_mc.sp) to the mismatch budget. After signoff, `make check-matching` compares each measured sigma in
+its report with the hand figure of fieldsense/sizing.py and prints `MATCHING FAIL` where they differ by more than a
+factor of 2 either way.
+
 ## Studies
 
-The mirror studies are [[bench]] entries of the signoff configurations that no [[spec]] row reads, so CI never runs
+The studies are [[bench]] entries of the signoff configurations that no [[spec]] row reads, so CI never runs
 them. `signoff sim signoff/channel_<kit>.toml mirror_cost --corner tt --at tmax=2u` times a 4 ms transient of the
 extracted mirror, and `signoff sim signoff/channel_<kit>.toml mirror_vcasc --corner ss_cold` finds its cascode bias
-window. doc/design.rst gives their figures.
+window. `signoff sim signoff/channel_<kit>.toml tgate_ron --corner ff_hot` gives the switch's on-resistance and
+leakage. doc/design.rst gives their figures.
 
