@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from conftest import built
+from conftest import built, connect_metals
 from fieldsense import abstract, cells, primitives
 
 # Routing layers from the bottom, the metal of the device terminals and port labels, and the label layer.
@@ -26,15 +26,7 @@ def placed_roles(kit, path, device):
 
     # CONNECTIVITY
     routing, metal1, text = ROUTING[kit.NAME]
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {pair: extractor.make_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}") for pair in routing}
-    for lower, upper in zip(routing, routing[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    for layer in layers.values():
-        extractor.connect(layer)
-    labels = extractor.make_text_layer(layout.layer(*text), "labels")
-    extractor.connect(layers[metal1], labels)
-    extractor.extract_netlist()
+    extractor, layers = connect_metals(layout, top, routing, {text: metal1})
 
     # PROBES
     def net(trans, terminal):

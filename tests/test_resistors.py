@@ -4,18 +4,11 @@ import klayout.db as db
 import pytest
 
 from cases import drawn
-from conftest import ROOT, built
+from conftest import ROOT, ROUTING, built, connect_metals
 from fieldsense import abstract, cells, resistors, tech, topology
 from fieldsense.layout import LayoutError
 
 SKY130 = tech.load("sky130")
-
-# Routing layers from the bottom, and each label layer with the metal that it names. Poly is left out, because it
-# would join the two heads of every unit.
-ROUTING = {
-    "sky130": ([(67, 20), (67, 44), (68, 20), (68, 44), (69, 20)], {(68, 5): (68, 20), (69, 5): (69, 20)}),
-    "sg13g2": ([(8, 0), (19, 0), (10, 0)], {(8, 25): (8, 0), (10, 25): (10, 0)}),
-}
 
 
 # ORDER AND JOINS
@@ -128,15 +121,7 @@ def read_back(kit):
 
     # CONNECTIVITY
     routing, labels = ROUTING[kit.NAME]
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {pair: extractor.make_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}") for pair in routing}
-    for lower, upper in zip(routing, routing[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    for layer in layers.values():
-        extractor.connect(layer)
-    for text, metal in labels.items():
-        extractor.connect(layers[metal], extractor.make_text_layer(layout.layer(*text), f"text_{text[0]}_{text[1]}"))
-    extractor.extract_netlist()
+    extractor, layers = connect_metals(layout, top, routing, labels)
     metal1 = layers[routing[2] if kit.NAME == "sky130" else routing[0]]
 
     def net(trans, terminal):

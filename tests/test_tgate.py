@@ -4,18 +4,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import built
+from conftest import ROUTING, built, connect_metals
 from fieldsense import abstract, cells, sizing, studies, switches
 from fieldsense.checks import rings
 from fieldsense.layout import LayoutError
 from fieldsense.topology import Unit
 
-# Routing layers from the bottom, and each label layer with the metal that it names.
-# Diffusion is left out, because it would join each device's source and drain.
-ROUTING = {
-    "sky130": ([(67, 20), (67, 44), (68, 20), (68, 44), (69, 20)], {(68, 5): (68, 20), (69, 5): (69, 20)}),
-    "sg13g2": ([(8, 0), (19, 0), (10, 0)], {(8, 25): (8, 0), (10, 25): (10, 0)}),
-}
 
 EXPECTED = {("nhv", "s"): "A", ("nhv", "d"): "B", ("nhv", "g"): "EN",
             ("phv", "s"): "A", ("phv", "d"): "B", ("phv", "g"): "ENB"}
@@ -46,16 +40,7 @@ def terminal_nets(kit, path, abstracts):
 
     # CONNECTIVITY
     routing, labelled = ROUTING[kit.NAME]
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {pair: extractor.make_layer(layout.layer(*pair), f"{pair[0]}_{pair[1]}") for pair in routing}
-    for lower, upper in zip(routing, routing[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    for layer in layers.values():
-        extractor.connect(layer)
-    for text, metal in labelled.items():
-        labels = extractor.make_text_layer(layout.layer(*text), f"labels_{text[0]}")
-        extractor.connect(layers[metal], labels)
-    extractor.extract_netlist()
+    extractor, layers = connect_metals(layout, top, routing, labelled)
 
     # PROBES
     terminal_layer = routing[2] if kit.NAME == "sky130" else routing[0]
