@@ -19,7 +19,10 @@ stack's gm/Id, and for a single device the formula is the usual gm/Id times A_VT
 ``fieldsense/sizing.py`` takes the weights from an EKV model and picks, for each kit, the unit of the fewest devices
 in series whose ratio sigma meets 0.45 % at 10 nA a unit, and of those the unit of least gate area. A 1:20 mirror of
 the channel carries 10 to 70 nA a unit (the charge mirror from Vsen 0.5 to 1.1 V, the Ims sink at 50 nA), and gm/Id
-and with it the spread are highest at the least current. The target leaves about 10 % of the 0.5 % budget of each
+and with it the spread are highest at the least current. The design review of this sizing (finding L1) showed
+that the channel needs the matching elsewhere: the Ims sink runs at 50 nA only, and the 10 nA error reaches the
+slope with a weight of 10/60. The library cell keeps the 10 nA sizing that its Monte Carlo rows hold, and the
+channel's hand analysis sizes its own two mirrors against the slope budget. The target leaves about 10 % of the 0.5 % budget of each
 mirror for the scatter of a 30-sample estimate. Depth comes before area because every channel bench simulates each
 device of both mirrors, so the stack depth sets the simulation cost of a conversion. Widths run from 1 to 5 um and
 lengths up to the longest that the models take. The depth is a size of the unit subcircuit, written

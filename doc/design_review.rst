@@ -245,3 +245,85 @@ The review found these cases held at every locked corner, on the extracted mirro
   dummy node, so it does not reach Cp.
 - Matching: 0.389 % (SKY130) and 0.373 % (SG13G2) over seeds 1 to 200, against 0.394 % and 0.399 % by hand, and
   within the 0.5 % budget of each mirror.
+
+Review of the library and the resized mirror
+--------------------------------------------
+
+The mirror unit moved from 50 nA to 10 nA a unit as its sizing point, because the first SKY130 unit missed the
+10 nA Monte Carlo row (0.71 % against 0.5 %), and the resistor array, capacitor array and transmission gate were
+added. A fresh reviewer, given the locked limits, the architecture and this change, worked cases with ngspice on
+the extracted cells at the worst locked corners. It took the V-I converter's PMOS mirror, which is not built yet,
+as the same sizing rule applied to phv (11 x 5/20 um on SKY130, 6 x 4/10 um on SG13G2) on the schematic. Figures
+are the review's, from decks that the repository does not keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - L1
+     - Cost. The NMOS mirror alone costs 8.0 s per conversion on SG13G2 at tt and the 2 us cap (2.0 s on SKY130),
+       against R8's 6 s for the whole channel, and a PMOS mirror by the same rule adds about 2.5 s. The 10 nA point
+       is not where the channel needs the matching. The Ims sink runs at 50 nA only, and in the charge mirror the
+       10 nA error reaches the two-point slope with a weight of 10/60. Over the 30 tt samples the slope-weighted
+       error (70 e70 - 10 e10)/60 is 0.243 % (SKY130) and 0.209 % (SG13G2).
+     - Serious. The library's ``mirror_1to20`` keeps its 10 nA sizing, because its rows hold the ratio at 10, 50
+       and 70 nA to 0.5 % each. The channel's mirrors are sized by the hand analysis: the Ims sink at 50 nA (the
+       review measured 4.0 s and 0.73 s per conversion on the schematic for such a sink, with 0.50 % on SKY130 at
+       a 0.45 % target, so about 0.40 % is needed there) and the charge mirror on its slope-weighted error.
+     - Not built yet: ``unbuilt:study:hand_analysis`` and the cost of the channel under R8
+       (``channel_sky130:spec:slope*``).
+   * - L2
+     - Headroom of the PMOS mirror on SKY130. By the 10 nA rule its 11-deep 5/20 um diode needs 1.567 V of Vsg at
+       70 nA a unit at ss_cold. With Vsen at 1.1 V the V-I follower is left with 61 mV of Vds at 2.7 V, and at the
+       crossing with low passives the op-amp output meets the rail and Isen falls by 0.37 %, about 4 us of Tpw
+       against the 0.6 us of the INL row. SG13G2 keeps 0.58 V.
+     - Serious. The sizing of the phv unit gets a bound on Vsg at ss_cold and 2.7 V, for example a 4-deep 10/20 um
+       unit (1.335 V at 70 nA, 0.47 % at 70 nA by hand).
+     - Not built yet: the V-I converter and its headroom in ``doc/design.rst`` (``unbuilt:study:hand_analysis``,
+       ``channel_sky130:spec:inl*``).
+   * - L3
+     - Settling. After a step from 70 to 10 nA a unit the extracted NMOS takes 98.5 us (SKY130) and 88.5 us
+       (SG13G2) to 0.1 % at ss_hot, against 41 and 42 us for the first units. A PMOS mirror by the rule takes
+       129 us on SKY130 and leaves 1.94 % at 80 us, which lengthens Tpw(0.5 V) by 63 ns (0.011 % FS).
+     - Minor. C7's timing becomes at least 150 us from a change of Vsen or of the pixel row to the SW rise that
+       starts the charge (130 us for the mirror and 20 us for the pixel), unless the L2 unit settles faster.
+     - Not built yet: ``channel_sky130:spec:inl*`` and the datasheet's timing (``unbuilt:view:datasheet``).
+   * - L4
+     - Area. mirror_1to20, res_ratio and cap_array take 92,016 um2 on SKY130 and 88,491 um2 on SG13G2, before the
+       second mirror, the bandgap, the comparator and the logic, against the 100,000 um2 stretch row. The NMOS
+       mirror alone exceeds the architecture's estimate for both mirrors in both kits.
+     - Minor. The area row is a stretch row. The 50 nA sizing of L1 halves the sink's gate area (400 against
+       855 um2 a unit on SKY130).
+     - Not built yet: the area table of the hand analysis (``unbuilt:study:hand_analysis``).
+   * - L5
+     - Cp on SKY130 extracts as 47.56 pF at tt (53.70 pF at ss, 41.86 pF at ff) against 45.00 pF by the model, so
+       the full-scale swing is 0.757 V and the discharge ramp 1.05 mV/us. About 1.7 pF of it is metal4 over metal3
+       that Magic counts under each MIM, where the top plate lies between the two, and the rest is the TOP bus.
+     - Minor. We keep Cp sized on the model, because shrinking the unit for a capacitance that the silicon does not
+       have would leave the real Cp short. The hand analysis takes the extracted Cp for the swing and the ramp.
+     - ``doc/layout.rst`` (capacitor array) gives both figures. The swing comes with ``unbuilt:study:hand_analysis``.
+   * - L6
+     - The SKY130 xhigh_po unit reads 99,995, 99,997 and 99,982 Ohm at -40, 27 and 125 C, although its model card
+       gives tc1 of about -2.5e-3/K. R2/R1 does not move, but the simulated currents span less than the silicon's
+       would (Ims 43 to 59 nA a unit in simulation, 37 to 75 nA with the card's TC).
+     - Minor. The hand analysis carries the card's TC in its current-range table, and the headroom cases are worked
+       at the wider range.
+     - Not built yet: ``unbuilt:study:hand_analysis``.
+
+The review found these cases held, on the extracted cells:
+
+- Headroom of the NMOS mirror: at ss_cold and 2.7 V, with VCASC at V(IN) + 0.2 V, the ratio holds within 0.1 % down
+  to Vout 0.25 to 0.31 V (SKY130) and 0.22 to 0.25 V (SG13G2) from 10 to 80 nA a unit.
+- Stability and start-up: no ringing, and Iout within 0.01 % 116 to 127 us after a 100 us supply ramp.
+- Leakage at ff_hot: the 50 nA ratio moves by 0.001 % at most over Vout 0.8 to 1.6 V, and an off tgate leaks 6.3 pA
+  (SKY130) and 8.2 pA (SG13G2).
+- Resistor ratio: R2/R1 reads 2.39977 on SKY130 and 2.40000 on SG13G2 at every resistor corner and temperature.
+  Over Vsen 0.5 to 1.1 V the SKY130 ratio moves by an amount worth 0.0027 % FS of INL.
+- Transmission gate: steering 50 nA injects at most 2.3 fC (SKY130) and 4.0 fC (SG13G2), about 80 ns of width, and
+  the on and off events cancel to about 10 %, leaving about 2 ns of INL.
+- Monte Carlo: the rows' figures reproduce. At ss_cold the SKY130 10 nA ratio reads 0.58 %, though the row is
+  sampled at tt only.

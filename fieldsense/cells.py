@@ -9,7 +9,7 @@ from .topology import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# MIRROR_1TO20: the Ims sink of the channel, 20 input units to one output unit
+# MIRROR_1TO20: the library's 1:20 mirror, 20 input units to one output unit, as the channel's Ims sink
 # The unit is sized where gm/Id is highest, at the least current that a 1:20 mirror of the channel carries (10 nA a
 # unit in the charge mirror at Vsen 0.5 V). The target leaves about 10 % of the 0.5 % budget for the scatter of a
 # 30-sample estimate.
@@ -49,7 +49,7 @@ class Entry:
 
 
 CELLS = {
-    "mirror_1to20": Entry("1:20 NMOS cascode mirror, the Ims sink of the channel", ("VSS", "p"), True),
+    "mirror_1to20": Entry("1:20 NMOS cascode mirror, the topology of the channel's Ims sink", ("VSS", "p"), True),
     "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n"), True),
     "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
     "tgate": Entry("transmission gate of one nhv and one phv device, each in a tap ring of its own", None, True),

@@ -44,13 +44,6 @@ def spice_models(corner="tt"):
             *(f"pre_osdi {root}/osdi/{name}" for name in OSDI), ".endc"]
 
 
-def mismatch_models():
-    """The ngspice lines that load the typical models with device mismatch, sampled by .option seed."""
-    root = _root() / "ngspice"
-    return [f".lib {root}/models/cornerMOShv.lib mos_tt_mismatch", f".lib {root}/models/cornerRES.lib res_typ_mismatch",
-            ".control", *(f"pre_osdi {root}/osdi/{name}" for name in (*OSDI, "r3_cmc.osdi")), ".endc"]
-
-
 def resistor_models(corner="typ"):
     """The ngspice lines that load the kit's resistor models at a corner of the passives (typ, bcs or wcs)."""
     if corner not in RESISTOR_CORNERS:

@@ -34,11 +34,6 @@ def spice_models(corner="tt"):
     return [f".lib {_root()}/combined/sky130.lib.spice {corner}"]
 
 
-def mismatch_models():
-    """The ngspice lines that load the typical models with device mismatch, sampled by .option seed."""
-    return [f".lib {_root()}/combined/sky130.lib.spice tt_mm"]
-
-
 def resistor_models(corner="typ"):
     """None: every process corner of sky130.lib.spice loads the typical resistors with the devices."""
     if corner != "typ":
