@@ -1,5 +1,5 @@
 from .layout import Canvas, LayoutError
-from .primitives import Cell, _centre, _pin, guard_ring
+from .primitives import Cell, _bounds, _centre, _pin, guard_ring
 from .topology import Circuit, Subckt
 
 WELL_GAP = 1000      # nm from the substrate ring to the n-well of the PMOS ring
@@ -43,7 +43,7 @@ def transmission_gate(kit, abstracts, name, nmos, pmos):
 
     # NMOS AND ITS RING
     n_device = canvas.place(lower, "n", margin - lower.bbox[0], margin - lower.bbox[1])
-    n_box = _box(n_device, lower)
+    n_box = _bounds([n_device], [lower])
     n_inner = (n_box[0] - kit.RING_SPACE, n_box[1] - kit.RING_SPACE, n_box[2] + kit.RING_SPACE, n_box[3] + kit.RING_SPACE)
     n_outer = guard_ring(canvas, n_inner, "p")
 
@@ -54,7 +54,7 @@ def transmission_gate(kit, abstracts, name, nmos, pmos):
     x = source_x - _centre(upper.pin("s"))[0]
     y = ring_bottom + margin - upper.bbox[1]
     p_device = canvas.place(upper, "p", x, y)
-    p_box = _box(p_device, upper)
+    p_box = _bounds([p_device], [upper])
     p_inner = (p_box[0] - kit.RING_SPACE, p_box[1] - kit.RING_SPACE, p_box[2] + kit.RING_SPACE, p_box[3] + kit.RING_SPACE)
     p_outer = guard_ring(canvas, p_inner, "n")
 
@@ -88,7 +88,3 @@ def transmission_gate(kit, abstracts, name, nmos, pmos):
     facts = {"outline": outline, "rings": {"VSS": n_outer, "VDD": p_outer}, "well_gap": WELL_GAP}
     return Cell(name, circuit, canvas, facts)
 
-
-def _box(instance, abstract):
-    x, y = int(instance.xy[0]), int(instance.xy[1])
-    return (x + abstract.bbox[0], y + abstract.bbox[1], x + abstract.bbox[2], y + abstract.bbox[3])
