@@ -87,8 +87,8 @@ We therefore keep both devices close to the smallest that the kits allow. The le
 (0.5 um for both kinds) and within 0.1 um of it on SG13G2 (0.45 um for nhv by Gat.a3, 0.4 um for phv by Gat.a4), so
 both kits keep one size. The width of 1 um is above W_MIN (0.42 um and 0.30 um). We keep the NMOS and PMOS equal
 because their channel charges are of opposite sign at a switching edge and partly cancel. The leakage and
-on-resistance that the design notes give asked for no change. ``switches.check_size`` refuses a switch device
-below W_MIN or below the kit's minimum length, which the kit modules give as ``L_MIN``.
+on-resistance that the design notes give asked for no change. The kit modules give the minimum length as ``L_MIN``,
+and every MOS device that a kit generates is checked against it, against W_MIN and against the models' L_MAX.
 
 The cell table has no ring entry for ``tgate``, because no single ring encloses both gates. Each device has a ring
 of its own, of the other tap type. ``make check-rings`` therefore skips the cell, and ``tests/test_tgate.py`` runs

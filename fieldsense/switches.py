@@ -1,20 +1,19 @@
 from .layout import Canvas, LayoutError
 from .primitives import Cell, _bounds, _centre, _pin, guard_ring
+from .tech.common import check_range
 from .topology import Circuit, Subckt
 
 WELL_GAP = 1000      # nm from the substrate ring to the n-well of the PMOS ring
 
 
 def check_size(kit, unit):
-    """Refuse a switch device narrower than the kit's W_MIN or shorter than its minimum length."""
+    """Refuse a switch device that is stacked or outside the kit's range of sizes."""
     if unit.stack != 1:
         raise LayoutError(f"switch {unit.name}: a switch device is single")
-    shortest = kit.L_MIN.get(unit.kind)
-    if shortest is None:
-        raise LayoutError(f"switch {unit.name}: {kit.NAME} gives no minimum length of a {unit.kind}")
-    if unit.w < kit.W_MIN or unit.l < shortest:
-        raise LayoutError(f"switch {unit.name}: {unit.kind} {unit.w:g}/{unit.l:g} is below {kit.NAME}'s least "
-                          f"{kit.W_MIN:g}/{shortest:g} um")
+    try:
+        check_range(kit, unit.kind, unit.w, unit.l)
+    except ValueError as error:
+        raise LayoutError(f"switch {unit.name}: {error}") from None
 
 
 # TRANSMISSION GATE

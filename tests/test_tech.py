@@ -25,6 +25,9 @@ def test_kits_offer_the_same_interface():
 def test_sizes_outside_the_models_fail(name):
     kit = tech.load(name)
     common.check_range(kit, "nhv", kit.W_MIN, kit.L_MAX)
-    for w, l in ((kit.W_MIN - 0.01, 1.0), (1.0, kit.L_MAX + 0.01)):
+    common.check_range(kit, "nhv", kit.W_MIN, kit.L_MIN["nhv"])
+    for w, l in ((kit.W_MIN - 0.01, 1.0), (1.0, kit.L_MAX + 0.01), (1.0, kit.L_MIN["nhv"] - 0.01)):
         with pytest.raises(ValueError, match="outside"):
             common.check_range(kit, "nhv", w, l)
+    with pytest.raises(ValueError, match="no minimum length"):
+        common.check_range(kit, "rpoly", 1.0, 1.0)

@@ -125,7 +125,7 @@ def test_sizes_at_the_kit_minimum_pass(kit, kind):
 @pytest.mark.parametrize("kind", ["nhv", "phv"])
 @pytest.mark.parametrize("narrower, shorter", [(0.005, 0), (0, 0.005)])
 def test_sizes_just_below_the_kit_minimum_fail(kit, kind, narrower, shorter):
-    with pytest.raises(LayoutError, match="below"):
+    with pytest.raises(LayoutError, match="outside"):
         switches.check_size(kit, Unit(kind, kit.W_MIN - narrower, kit.L_MIN[kind] - shorter))
 
 

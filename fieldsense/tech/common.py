@@ -26,9 +26,13 @@ class Device:
 
 
 def check_range(kit, kind, w, l):
-    """Refuse a MOS size outside the kit models' range."""
-    if w < kit.W_MIN or l > kit.L_MAX:
-        raise ValueError(f"{kind} {w}/{l} lies outside the models' range (w from {kit.W_MIN}, l up to {kit.L_MAX} um)")
+    """Refuse a MOS size outside the kit's range: its least width and length, and the models' longest."""
+    shortest = kit.L_MIN.get(kind)
+    if shortest is None:
+        raise ValueError(f"{kit.NAME} gives no minimum length of a {kind}")
+    if w < kit.W_MIN or not shortest <= l <= kit.L_MAX:
+        raise ValueError(f"{kind} {w:g}/{l:g} lies outside the kit's range (w from {kit.W_MIN:g}, l from {shortest:g} "
+                         f"to {kit.L_MAX:g} um)")
 
 
 def size_name(value):
