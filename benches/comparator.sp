@@ -1,0 +1,68 @@
+channel comparator: delay from Vc crossing Vr to the GEOUT fall, in one conversion at Vsen 0.8 V
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+xdut vdd vss vsen reset sw geout pwm_channel
+Cload geout vss 1p
+
+* SEQUENCE
+* The transfer's timing: RESET released at 2 ms, charge from the SW rise at 2.25 ms to its fall at 2.75 ms, and
+* the discharge at Ims alone brings Vc down through Vr at the nominal slope.
+Vsw sw 0 pulse(0 {vdd} 0.25m 100n 100n 0.4999m 1m)
+Vreset reset 0 pulse(0 {vdd} 2m 100n 100n 1.9999m 4m)
+Vsen vsen 0 0.8
+
+.option klu
+.control
+tran 1u 3.6m 0 2u
+let half = v(vdd)[0] / 2
+
+* POLARITY IN RESET
+let stray = (v(reset) lt half) * (v(geout) gt half)
+if vecmax(stray) > 0
+  echo "GEOUT is high while RESET is low, so the comparator bench prints no figure"
+  quit 1
+end
+
+* CROSSINGS
+* Measures go to /dev/null, because every printed name = number line is a figure. A failed measure leaves the
+* value of -1 set before it.
+let sw_fall = -1
+let crossing = -1
+let pulse_fall = -1
+meas tran sw_fall when v(sw)=$&half fall=1 from=2m > /dev/null
+if sw_fall < 0
+  echo "SW does not fall after the release, so the comparator bench prints no figure"
+  quit 1
+end
+let overdrive = v(xdut.vc) - v(xdut.vr)
+meas tran crossing when overdrive=0 fall=1 from=$&sw_fall > /dev/null
+meas tran pulse_fall when v(geout)=$&half fall=1 from=$&sw_fall > /dev/null
+if crossing < 0
+  echo "Vc does not fall through Vr after the SW fall, so the comparator bench prints no figure"
+  quit 1
+end
+if pulse_fall < 0
+  echo "GEOUT does not fall after the SW fall, so the comparator bench prints no figure"
+  quit 1
+end
+
+* DELAY
+* The delay is printed as a magnitude, as every deviation figure is, so a GEOUT that falls before Vc reaches Vr
+* counts against the limit as well.
+let delay_us = abs(pulse_fall - crossing) * 1e6
+echo "delay_us = $&delay_us"
+
+* RAMP
+* Both ends are rounded to the 6 digits that at= receives before they are used, so the slope divides by the
+* interval actually sampled.
+let ramp_end = crossing
+let ramp_end = $&ramp_end
+let ramp_start = ramp_end - 20e-6
+let ramp_start = $&ramp_start
+meas tran vc_start find v(xdut.vc) at=$&ramp_start > /dev/null
+meas tran vc_end find v(xdut.vc) at=$&ramp_end > /dev/null
+let ramp_mv_per_us = 1e-3 * (vc_end - vc_start) / (ramp_end - ramp_start)
+echo "ramp_mv_per_us = $&ramp_mv_per_us"
+.endc
+.end

@@ -1,0 +1,45 @@
+.subckt pwm_channel VDD VSS VSEN RESET SW GEOUT
+
+* LOGIC LEVELS
+* Each level is linear over the middle tenth of the swing, so an edge that ramps evenly switches at its midpoint.
+Brun run VSS v=min(max((v(RESET) - v(VDD) / 2) / (0.1 * v(VDD)) + 0.5, 0), 1)
+Bhigh swhigh VSS v=min(max((v(SW) - v(VDD) / 2) / (0.1 * v(VDD)) + 0.5, 0), 1)
+Bu u VSS v=v(VSEN) - 0.8
+
+* STARTED LATCH
+Cstarted started VSS 1n
+Bstarted VSS started i=1e-3 * v(run) * v(swhigh) * (1 - v(started)) - 0.1 * (1 - v(run)) * v(started)
+
+* TIME SINCE THE SW FALL
+* V(age) counts 1 V a millisecond of SW low after the start and holds through later SW high phases. It reads the
+* latch through a threshold, because the latch's microvolts at rest would add up to a discharge during the charge.
+Cage age VSS 1n
+Bage VSS age i=1e-6 * (v(started) > 0.5) * (1 - v(swhigh)) * v(run) - 0.1 * (1 - v(run)) * v(age)
+
+* PULSE START
+* The enable ramps evenly from half the start delay to one and a half times it, so GEOUT rises at the start delay
+* itself, sampled on either side.
+Bdelay delay VSS v=1e3 * ({delay0} + {delay1} * v(u))
+Benable enable VSS v=min(max((v(age) - v(delay)) / v(delay) + 0.5, 0), 1)
+
+* CHARGE NODE
+* The charge lifts Vc by ramp times the width in one SW high time of 0.5 ms, and the discharge at ramp from the SW
+* fall takes the width, so GEOUT is high for the width less the start delay. RESET low pulls Vc to Vr, and the
+* discharge stops at bottom from Vr.
+Bwidth width VSS v={width0} + v(u) * ({width1} + v(u) * ({width2} + v(u) * {width3}))
+Bvr vr VSS v=0.8
+Cp vc VSS 1n
+Bcharge VSS vc i=1n * {ramp} * (v(width) / 0.5m * v(run) * v(swhigh) * (v(age) < 1e-4)
++ - min(v(age) / 1e-6, 1) * min(max((v(vc) - v(vr) - {bottom}) / 0.01, 0), 1)) - 1e-3 * (1 - v(run)) * (v(vc) - v(vr))
+
+* COMPARATOR
+* Linear over 10 us of the ramp around its trip, which lies lag after Vc crosses Vr.
+Bcompare compare VSS v=max(min((v(vc) - v(vr) + {ramp} * {lag}) / ({ramp} * 10u) + 0.5, 1), {stuck})
+
+* OUTPUT
+Bpulse pulse VSS v=v(compare) * ({swapped} * v(started) + (1 - {swapped}) * v(enable)) * (abs(v(VSEN) - {missing}) > 0.05)
+Bout GEOUT VSS v=v(VDD) * ({inverted} + (1 - 2 * {inverted}) * v(pulse))
+
+* SUPPLY
+Bsupply VDD VSS i={idd0} + {idd1} * v(u)
+.ends
