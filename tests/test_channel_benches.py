@@ -57,7 +57,8 @@ def assert_fails(tmp_path, bench, names, reason, **knobs):
 # 200 (u^2 - 0.04) + c (u^3 - 0.07 u): 10 + 0.006 c at u = 0.3, 10 - 0.006 c at u = -0.3, -8 at u = 0, and
 # -6 -+ 0.006 c and -+ 0.006 c at u = +-0.1 and +-0.2. With |c| = 500 the worst point is 13 us from the line, at the
 # last point for c > 0 and at the first for c < 0; the bow's other end is 7 us off.
-# Idd is 100 + 10 s u uA. Each Vsen point is applied 1 ms into its 4 ms window and ramps in 5 us, so a window's mean
+# e is 2 us/V and Idd is 100 + 10 u uA, both turned over with c, so the largest start delay and the largest Idd
+# come at the worst point too. Each Vsen point is applied 1 ms into its 4 ms window and ramps in 5 us, so a window's mean
 # Vsen lies below its point by 0.1 V (1 ms + 2.5 us) / 4 ms, except the first, which stays at 0.5 V.
 
 ORDERS = {"last": 1, "first": -1}
