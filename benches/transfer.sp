@@ -83,9 +83,10 @@ end
 * LEAST-SQUARES LINE
 let mean_vsen = mean(vsen_points)
 let mean_width = mean(widths)
-let slope_us_per_v = mean((vsen_points - mean_vsen) * (widths - mean_width)) / mean((vsen_points - mean_vsen) * (vsen_points - mean_vsen))
+let spread = vsen_points - mean_vsen
+let slope_us_per_v = mean(spread * (widths - mean_width)) / mean(spread * spread)
 let slope_us_per_mv = slope_us_per_v / 1e3
-let residuals = widths - mean_width - slope_us_per_v * (vsen_points - mean_vsen)
+let residuals = widths - mean_width - slope_us_per_v * spread
 echo "slope_us_per_mv = $&slope_us_per_mv"
 if abs(slope_us_per_mv) > 1e-6
   let inl_pct_fs = 100 * vecmax(abs(residuals)) / (abs(slope_us_per_mv) * 600)

@@ -21,8 +21,8 @@ def run(tmp_path, bench, vdd=3.3, **knobs):
     """Exit code and log of ngspice on benches/BENCH.sp with the stand-in channel, the supply, the temperature and the
     stand-in's knobs after its title line."""
     title, *rest = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    header = [f".param vdd={vdd}", ".temp 27", *(f".param {name}={value}" for name, value in {**KNOBS, **knobs}.items()),
-              f".include {STANDIN}"]
+    params = (f".param {name}={value}" for name, value in {**KNOBS, **knobs}.items())
+    header = [f".param vdd={vdd}", ".temp 27", *params, f".include {STANDIN}"]
     path = tmp_path / f"{bench}.sp"
     path.write_text("\n".join([title, *header, *rest]) + "\n")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=60,
@@ -58,8 +58,8 @@ def assert_fails(tmp_path, bench, names, reason, **knobs):
 # -6 -+ 0.006 c and -+ 0.006 c at u = +-0.1 and +-0.2. With |c| = 500 the worst point is 13 us from the line, at the
 # last point for c > 0 and at the first for c < 0; the bow's other end is 7 us off.
 # e is 2 us/V and Idd is 100 + 10 u uA, both turned over with c, so the largest start delay and the largest Idd
-# come at the worst point too. Each Vsen point is applied 1 ms into its 4 ms window and ramps in 5 us, so a window's mean
-# Vsen lies below its point by 0.1 V (1 ms + 2.5 us) / 4 ms, except the first, which stays at 0.5 V.
+# come at the worst point too. Each Vsen point is applied 1 ms into its 4 ms window and ramps in 5 us, so a
+# window's mean Vsen lies below its point by 0.1 V (1 ms + 2.5 us) / 4 ms, except the first, which stays at 0.5 V.
 
 ORDERS = {"last": 1, "first": -1}
 

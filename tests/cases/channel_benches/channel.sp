@@ -37,7 +37,8 @@ Bcharge VSS vc i=1n * {ramp} * (v(width) / 0.5m * v(run) * v(swhigh) * (v(age) <
 Bcompare compare VSS v=max(min((v(vc) - v(vr) + {ramp} * {lag}) / ({ramp} * 10u) + 0.5, 1), {stuck})
 
 * OUTPUT
-Bpulse pulse VSS v=v(compare) * ({swapped} * v(started) + (1 - {swapped}) * v(enable)) * (abs(v(VSEN) - {missing}) > 0.05)
+Bpulse pulse VSS v=v(compare) * ({swapped} * v(started) + (1 - {swapped}) * v(enable))
++ * (abs(v(VSEN) - {missing}) > 0.05)
 Bout GEOUT VSS v=v(VDD) * ({inverted} + (1 - 2 * {inverted}) * v(pulse))
 
 * SUPPLY
