@@ -82,6 +82,11 @@ class Subckt:
     def add(self, name, nets, master, **params):
         if any(element.name == name for element in self.elements):
             raise TopologyError(f"{self.name}: element x{name} twice")
+        # SPICE folds case, so two nets that differ only in case would be one net in the simulator
+        known = {net.lower(): net for net in (*self.ports, *(net for element in self.elements for net in element.nets))}
+        for net in nets:
+            if known.get(net.lower(), net) != net:
+                raise TopologyError(f"{self.name}: x{name} names net {net} beside {known[net.lower()]}")
         self.elements.append(Element(name, tuple(nets), master, params))
 
 

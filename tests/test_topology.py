@@ -162,3 +162,17 @@ def test_unit_sizes_and_refusals():
     for arguments in (("nhv", 1.0, 1.0, 3), ("cmim", 1.0, 1.0, 1, "c", True), ("nfet", 1.0, 1.0), ("nhv", 1.0, 1.0, 0, "u", True)):
         with pytest.raises(topology.TopologyError):
             topology.Unit(*arguments)
+
+
+@pytest.mark.parametrize("nets", [("sw", "x"), ("x", "Sw")])
+def test_nets_that_differ_only_in_case_fail(nets):
+    subckt = topology.Subckt("block", ("SW", "VSS"))
+    with pytest.raises(topology.TopologyError, match="beside SW"):
+        subckt.add("inv", (*nets, "VSS", "VSS"), "nhv")
+
+
+def test_one_net_in_the_same_case_twice_is_kept():
+    subckt = topology.Subckt("block", ("SW", "VSS"))
+    subckt.add("a", ("SW", "x", "VSS", "VSS"), "nhv")
+    subckt.add("b", ("x", "SW", "VSS", "VSS"), "nhv")
+    assert [element.nets[1] for element in subckt.elements] == ["x", "SW"]
