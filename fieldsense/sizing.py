@@ -392,6 +392,19 @@ TAIL_MAX = 2.0e-6            # A that the core amplifier's tail may draw at 3.6 
 TAIL_LEAST = TAIL_MAX / 4     # A, the tail at 2.7 V and 125 C, where the pair's offset is sized
 VR_TARGET = 0.8              # V
 
+# CHANNEL: CDM, COMPARATOR AND LOGIC
+# The comparator's pair is the library's pair_cc, and the steering switches and Cp are the library's tgate and
+# cap_array. The second stage runs at the load's current density, so X rests at the load's gate voltage and the
+# stage adds no systematic offset.
+COMPARATOR_TAIL = 2          # PB units, 1 uA a side of the pair
+COMPARATOR_LOAD = (2.0, 4.0)     # um, nhv, of the pair's mirror and the second stage
+BUFFER_TAIL = 2              # PB widths, so the dummy node's follower sinks or sources the 1 uA reset currents
+# Cp units on the dummy node. Its own few femtofarads put the follower's output pole above its mirror poles, and it
+# rang at about 15 MHz; about 1 pF brings its unity gain near 4 MHz, under the mirrors' 12 MHz.
+DUMMY_CAP_UNITS = 5
+LOGIC_N, LOGIC_P = (1.0, 0.5), (2.0, 0.5)
+DRIVE_N, DRIVE_P = (4.0, 0.5), (8.0, 0.5)    # um, GEOUT's last stage, about 10 ns into 1 pF at ss, -40 C
+
 
 @dataclasses.dataclass(frozen=True)
 class Channel:
@@ -552,7 +565,13 @@ def channel(kit):
         "nbias": Unit("nhv", *BIAS_N, name="nbias"), "pbias": Unit("phv", *BIAS_P, name="pbias"),
         "kick": Unit("nhv", *KICK, name="kick"), "weak": pull_up(kit, WEAK_MAX, "weak"),
         "core_tail": pull_up(kit, TAIL_MAX, "core_tail"),
+        "comparator_load": Unit("nhv", *COMPARATOR_LOAD, name="comparator_load"),
+        "buffer_tail": Unit("phv", BIAS_P[0] * BUFFER_TAIL, BIAS_P[1], name="buffer_tail"),
+        "logic_n": Unit("nhv", *LOGIC_N, name="logic_n"), "logic_p": Unit("phv", *LOGIC_P, name="logic_p"),
+        "drive_n": Unit("nhv", *DRIVE_N, name="drive_n"), "drive_p": Unit("phv", *DRIVE_P, name="drive_p"),
     }
+    library = _library("units")(kit)
+    units.update({name: library[name] for name in ("pair", "switch_n", "switch_p", "cap")})
     sizes = {"r1": Size("r1_stack", r1_units), "r2": Size("r2_stack", R2_UNITS), "shift": Size("shift_stack", SHIFT_UNITS),
              "vr_top": Size("vr_top_stack", R2_UNITS - vr_units), "vr_bottom": Size("vr_bottom_stack", vr_units)}
     return Channel(kit.NAME, core, res.resistance, r1_units, k_inputs, SINK_INPUTS, vr_units, offset, units, sizes)
@@ -568,11 +587,6 @@ LIBRARY_AREA = {
     "sky130": {"mirror_1to20": 32339, "res_ratio": 17348, "cap_array": 42329, "tgate": 72, "pair_cc": 408, "pnp": 180},
     "sg13g2": {"mirror_1to20": 30379, "res_ratio": 5454, "cap_array": 52658, "tgate": 90, "pair_cc": 588, "pnp": 51},
 }
-# Devices of the blocks that part 2 of the channel adds, counted from the architecture: the four steering gates, the
-# comparator's pair, gain stages and bias, and two flip-flops, the reset latches, the gates and the output buffer.
-PLANNED_DEVICES = {"cdm": 8, "comparator": 24, "logic": 48}
-PLANNED_SMALL_AREA = 40.0    # um2 a small device of the logic and the comparator's stages, with its share of rings
-
 # Cost of one simulated conversion per device, s, at the slowest corner with KLU and the 2 us cap: the extracted
 # mirror_1to20 in the cost study (0.58 and 2.07 s/ms for 230 and 368 devices, 4 ms a conversion).
 CONVERSION_COST = {"sky130": 0.58 * 4 / 230, "sg13g2": 2.07 * 4 / 368}
@@ -617,17 +631,14 @@ def _flat(kit, circuit):
 
 
 def area_table(kit):
-    """Rows (block, devices, um2) of the channel in kit: the blocks built, then the ones still planned."""
+    """Rows (block, devices, um2) of the channel's blocks in kit."""
     from . import channel
-    area = LIBRARY_AREA[kit.NAME]
     rows = []
     for name, circuit in channel.circuits(kit).items():
+        if name == channel.TOP:
+            continue
         devices = _flat(kit, circuit)
         rows.append((name, len(devices), sum(device_area(kit, kind, params) for _, kind, params in devices)))
-    rows.append(("cdm (Cp and four gates)", PLANNED_DEVICES["cdm"], area["cap_array"] + 4 * area["tgate"]))
-    rows.append(("comparator", PLANNED_DEVICES["comparator"],
-                 area["pair_cc"] + (PLANNED_DEVICES["comparator"] - 4) * PLANNED_SMALL_AREA))
-    rows.append(("sequencer and output", PLANNED_DEVICES["logic"], PLANNED_DEVICES["logic"] * PLANNED_SMALL_AREA))
     return rows
 
 

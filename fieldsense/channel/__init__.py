@@ -1,8 +1,12 @@
 from .. import sizing
-from . import reference, vi_converter
+from . import cdm, comparator, pwm_channel, reference, sequencer, vi_converter
 
-# Blocks of the channel with their schematics only: each module gives TITLE and circuit(design)
-BLOCKS = {"reference": reference, "vi_converter": vi_converter}
+# Blocks of the channel with their schematics only: each module gives TITLE and circuit(design), and pwm_channel
+# joins them
+BLOCKS = {"reference": reference, "vi_converter": vi_converter, "cdm": cdm, "comparator": comparator,
+          "sequencer": sequencer, "pwm_channel": pwm_channel}
+TOP = "pwm_channel"
+NEEDS_SHAPE = ("cdm", "pwm_channel")    # circuits that hold Cp, whose array shape the library gives
 
 
 def sizes(kit):
@@ -14,5 +18,8 @@ def sizes(kit):
 
 
 def circuits(kit):
+    from ..cells import cap_shape
     design = sizing.channel(kit)
-    return {name: module.circuit(design) for name, module in BLOCKS.items()}
+    shape = cap_shape()
+    return {name: module.circuit(design, shape) if name in NEEDS_SHAPE else module.circuit(design)
+            for name, module in BLOCKS.items()}
