@@ -12,9 +12,16 @@ Vsw sw 0 pulse(0 {vdd} 0.25m 100n 100n 0.4999m 1m)
 Vreset reset 0 pulse(0 {vdd} 2m 100n 100n 1.9999m 4m)
 Vsen vsen 0 0.8
 
-.option klu
+* The operating point holds Vc above Vr. With Vc left free, the comparator, the logic and the steering close a loop
+* of very high gain at DC, and Newton fails; from above Vr the reset sequence always ends at the falling trip.
+.ic v(xdut.vc)=1.2
+
+* At the 2 us cap, trapezoidal steps of tens of nanoseconds let a latch of the logic settle in its other state
+* within one step. Gear with a tight truncation tolerance keeps the steps short where the logic switches, and on
+* SG13G2 Newton at the default reltol accepts an iterate from which the PNPs' step collapses as the comparator trips.
+.option klu noopiter itl2=10 method=gear trtol=1 reltol=1e-4
 .control
-tran 1u 3.6m 0 2u
+tran 10n 3.6m 0 2u
 let half = v(vdd)[0] / 2
 
 * POLARITY IN RESET

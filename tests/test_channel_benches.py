@@ -101,7 +101,7 @@ def test_missing_pulse_fails(tmp_path):
 
 
 def test_late_start_fails(tmp_path):
-    assert_fails(tmp_path, "transfer", TRANSFER, "conversion 0: GEOUT does not rise within 5 us", delay0=5.1e-6)
+    assert_fails(tmp_path, "transfer", TRANSFER, "conversion 0: GEOUT does not rise within 5 us of the SW fall", delay0=5.1e-6)
 
 
 def test_start_just_inside_passes(tmp_path):
