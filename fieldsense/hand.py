@@ -101,11 +101,21 @@ def compare(kit, folder):
     return lines, misses
 
 
+def compare_transfer(kit, log):
+    """The line of the slope by hand against the transfer bench's least-squares slope, and whether it differs."""
+    measured = printed(log, ("slope_us_per_mv",))["slope_us_per_mv"] * 1e-3
+    expected = sizing.channel(kit).slope
+    ok = agrees(measured, expected)
+    line = f"transfer slope: {measured * 1e3:.4g} us/mV simulated, {expected * 1e3:.4g} by hand, {'agree' if ok else 'DIFFER'}"
+    return line, ok
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compares the hand analysis of the channel with its block benches "
                                                  "at tt.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--config", help="run the benches with signoff sim on this configuration first")
+    parser.add_argument("--transfer", required=True, help="run.log of the transfer bench at tt")
     parser.add_argument("folder", help="the folder that holds signoff sim's --out folder of each bench")
     args = parser.parse_args(argv)
     try:
@@ -113,6 +123,10 @@ def main(argv=None):
         if args.config:
             run_benches(args.config, args.folder)
         lines, misses = compare(kit, args.folder)
+        line, ok = compare_transfer(kit, args.transfer)
+        lines.append(line)
+        if not ok:
+            misses.append("transfer_slope")
     except (tech.UnknownKit, HandError, sizing.Unreached) as error:
         print(f"HAND ERROR {args.kit}: {error}")
         return 1

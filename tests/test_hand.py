@@ -13,6 +13,13 @@ def write_logs(folder, figures):
         log.write_text("\n".join(lines) + "\n")
 
 
+def write_transfer(folder, slope):
+    """run.log of the transfer bench at tt, with its slope in us/mV."""
+    log = folder / "transfer.log"
+    log.write_text(f"Circuit: * run at tt, 3.3 v, 27 c\nslope_us_per_mv = {slope!r}\ninl_pct_fs = 0.01\n")
+    return str(log)
+
+
 def figures_by_hand(kit):
     """The figures that the benches would print if the circuit were exactly its hand analysis."""
     design = sizing.channel(kit)
@@ -74,7 +81,8 @@ def test_missing_figure_fails(kit, tmp_path, capsys):
     figures = figures_by_hand(kit)
     del figures["ios_ua"]
     write_logs(tmp_path, figures)
-    assert hand.main(["--kit", kit.NAME, str(tmp_path)]) == 1
+    transfer = write_transfer(tmp_path, 1.0)
+    assert hand.main(["--kit", kit.NAME, "--transfer", transfer, str(tmp_path)]) == 1
     assert "HAND ERROR" in capsys.readouterr().out
 
 
@@ -88,13 +96,50 @@ def test_garbled_or_contradicting_figure_fails(kit, tmp_path, line):
 
 
 def test_missing_log_and_unknown_kit_fail(tmp_path, capsys):
-    assert hand.main(["--kit", "sky130", str(tmp_path)]) == 1
-    assert hand.main(["--kit", "nokit", str(tmp_path)]) == 1
+    transfer = write_transfer(tmp_path, 1.0)
+    assert hand.main(["--kit", "sky130", "--transfer", transfer, str(tmp_path)]) == 1
+    assert hand.main(["--kit", "nokit", "--transfer", transfer, str(tmp_path)]) == 1
     out = capsys.readouterr().out
     assert out.count("HAND ERROR") == 2
 
 
 def test_pass_line(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
-    assert hand.main(["--kit", kit.NAME, str(tmp_path)]) == 0
+    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
+    assert hand.main(["--kit", kit.NAME, "--transfer", transfer, str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == f"HAND PASS {kit.NAME}"
+
+
+# TRANSFER SLOPE
+# By hand at one point: Tch (k/kms) R2/(R1 VBG) with Tch 0.5 ms, k/kms = 20/25, R2/R1 = 3 and VBG 1.2 V gives
+# 0.5e-3 * 0.8 * 3 / 1.2 = 1.0e-3 s/V, 1.0 us/mV.
+
+def test_transfer_slope_formula_at_one_point():
+    assert sizing.SW_HIGH * (20 / 25) * 3 / 1.2 == pytest.approx(1.0e-3)
+
+
+@pytest.mark.parametrize("scale, ok", [(1.0, True), (1.999, True), (1 / 1.999, True), (2.001, False),
+                                       (1 / 2.001, False), (-1.0, False)])
+def test_transfer_slope_against_hand(kit, tmp_path, scale, ok):
+    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3 * scale)
+    line, agrees = hand.compare_transfer(kit, transfer)
+    assert agrees is ok
+    assert line.endswith("agree" if ok else "DIFFER")
+
+
+def test_transfer_slope_fails_the_run(kit, tmp_path, capsys):
+    write_logs(tmp_path, figures_by_hand(kit))
+    transfer = write_transfer(tmp_path, -sizing.channel(kit).slope * 1e3)
+    assert hand.main(["--kit", kit.NAME, "--transfer", transfer, str(tmp_path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == f"HAND FAIL transfer_slope {kit.NAME}"
+
+
+@pytest.mark.parametrize("text", ["", "slope_us_per_mv = 0.9x\n", "slope_us_per_mv = 0.97\nslope_us_per_mv = 0.98\n",
+                                  "Circuit: * run at tt\ninl_pct_fs = 0.01\n"])
+def test_truncated_or_garbled_transfer_log_fails(kit, tmp_path, text):
+    log = tmp_path / "transfer.log"
+    log.write_text(text)
+    with pytest.raises(hand.HandError):
+        hand.compare_transfer(kit, log)
+    with pytest.raises(hand.HandError):
+        hand.compare_transfer(kit, tmp_path / "absent.log")
