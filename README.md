@@ -51,8 +51,17 @@ factor of 2 either way.
 `python -m fieldsense.sizing --kit <kit>` prints the channel's hand analysis: ratios, the bandgap core, every unit,
 the currents over temperature, the mismatch budget, the area and the cost of a conversion. The reference module and
 the V-I converter take every size from it. `make check-hand` runs the `ref_dc` and `vi_dc` benches on the
-schematics at tt and prints `HAND FAIL` where VBG, Ims, Ios, Isen, Icp, the slope or the Vc swing differs from the
-hand figure by more than a factor of 2 either way, or in sign.
+schematics at tt, reads the transfer bench's tt run from the signoff run before it, and prints `HAND FAIL` where
+VBG, Ims, Ios, Isen, Icp, the slope of Icp or of the transfer, or the Vc swing differs from the hand figure by more
+than a factor of 2 either way, or in sign.
+
+## Channel benches
+
+Two benches run on the schematic of `pwm_channel` at every corner, read by the specification's rows. `transfer`
+converts Vsen at seven points from 0.5 to 1.1 V and prints the least-squares slope, the INL, the supply current and
+the start delay; it prints nothing where GEOUT is high in reset or a pulse does not start within 5 us of the SW
+fall. `comparator` gives the delay from Vc crossing Vr to the GEOUT fall. `comparator_step` is a study of the
+comparator alone at 1 mV overdrive. tests/test_channel_benches.py runs the two measured decks on an ideal stand-in.
 
 ## Studies
 
