@@ -30,20 +30,25 @@ First review
      - serious
      - Q1 is set by the SW rise, Q2 by the SW fall with D = Q1, both cleared by RESET low.
        MS1 = Q1 and not Q2, GEOUT = Q2 and comparator.
-     - Not built yet. The transfer bench's polarity check is held by ``channel_sky130:spec:slope*`` and
-       ``channel_sky130:spec:start_delay*``.
+     - The sequencer of ``fieldsense/channel/sequencer.py``. ``benches/transfer.sp`` refuses a run in which
+       GEOUT is high while RESET is low, or a conversion whose pulse does not rise within 5 us of the SW fall, and
+       met both at every corner in both kits on the schematic (``doc/design.rst``, Transfer and comparator by
+       corner).
    * - R3
      - With magnitudes, an inverted GEOUT gives slope -1.00 us/mV and passes every row.
      - serious
      - Slope and widths are signed, the slope row's minimum rejects a negative slope, and the transfer bench
        checks GEOUT low in reset and the start delay.
-     - Not built yet. The inverted-waveform test of the bench measurement comes with the benches, under
-       ``channel_sky130:spec:slope*``.
+     - ``tests/test_channel_benches.py`` runs the transfer bench's measurement on an ideal stand-in with an
+       inverted GEOUT, a swapped edge, a missing pulse and a start just past 5 us, and each fails. The transfer
+       bench at every corner in both kits.
    * - R4
      - Hysteresis centred on Vr puts the falling trip 2.25 us after the crossing at 1.11 mV/us.
      - serious
      - Hysteresis acts on the rising threshold only; enough gain stages to switch in under 1 us at 1 mV overdrive.
-     - Not built yet. The comparator bench is held by ``channel_sky130:spec:comparator_delay*``.
+     - The comparator has no hysteresis. ``benches/comparator.sp`` gives 0.31 to 0.79 us from the crossing to
+       the GEOUT fall at every corner in both kits, and ``benches/comparator_step.sp`` 0.42 us (SKY130) and
+       0.55 us (SG13G2) at 1 mV overdrive at ss_cold.
    * - R5
      - 1:20 mirrors of 2/10 units miss their 0.5 % mismatch budget five times over.
      - serious
@@ -72,7 +77,8 @@ First review
      - serious
      - Benches use a 1 to 2 us step cap with error control, and one conversion must cost 6 s or less.
      - In part. The cost per simulated ms of the extracted mirror is measured (``benches/mirror_cost.sp``), and the
-       channel's cost is estimated from it (finding C5 below). The channel's own cost is measured when it exists.
+       channel's cost is estimated from it (finding C5 below). The schematic channel's cost, measured with the
+       transfer bench, is several times the 6 s (P2 below).
    * - R9
      - The benches hold 19 or more conversions per corner, not 15.
      - minor
@@ -82,8 +88,10 @@ First review
      - 45 pF of 10 um units with a dummy ring takes about 42,000 um2 on SKY130, not 25,000.
      - minor
      - The hand analysis keeps an area table per kit.
-     - In part. ``cap_array`` holds the 45 pF of Cp and takes 42,329 um2 on SKY130 and 52,658 um2 on SG13G2. The
-       area table is not built yet: ``unbuilt:study:hand_analysis``.
+     - In part. ``cap_array`` holds the 45 pF of Cp and takes 42,329 um2 on SKY130 and 52,658 um2 on SG13G2.
+       ``python -m fieldsense.sizing --kit <kit>`` estimates the area of every block of the channel from its
+       devices (``doc/design.rst``, Area and cost). The channel's drawn area waits for its layout
+       (``unbuilt:cell:pwm_channel``).
 
 Second review
 -------------
@@ -200,8 +208,8 @@ review's come from its own decks, which the repository does not keep.
        37 minutes on 2 cores by estimate. The units stay at the 0.4 % target with 20 input units. The other levers
        are recorded with their figures in ``doc/design.rst``.
      - ``signoff sim signoff/channel_<kit>.toml mirror_cost --corner <corner> --at tmax=2u``
-       (``benches/mirror_cost.sp``) at every locked corner. The comparison of widths at 2 us against 0.1 us, once
-       outside CI, comes with the channel benches (``channel_sky130:spec:slope*``).
+       (``benches/mirror_cost.sp``) at every locked corner. The widths of the transfer bench at 2 us against
+       0.1 us at tt, once outside CI (``doc/design.rst``, Cost of a conversion on the schematic).
    * - C6
      - The ratio holds within 0.1 % far above the point where the input cascode leaves saturation, because the
        long stack alone holds it. Judged by the input cascode's own saturation, SG13G2 needs a fixed VCASC of 0.86
@@ -295,7 +303,9 @@ are the review's, from decks that the repository does not keep.
        129 us on SKY130 and leaves 1.94 % at 80 us, which lengthens Tpw(0.5 V) by 63 ns (0.011 % FS).
      - Minor. C7's timing becomes at least 150 us from a change of Vsen or of the pixel row to the SW rise that
        starts the charge (130 us for the mirror and 20 us for the pixel), unless the L2 unit settles faster.
-     - Not built yet: ``channel_sky130:spec:inl*`` and the datasheet's timing (``unbuilt:view:datasheet``).
+     - ``benches/transfer.sp`` changes Vsen while RESET is low, 1.25 ms before the SW rise, and its INL is within
+       the limit at every corner in both kits. No bench runs at the 150 us bound itself. The datasheet's timing
+       stays open (``unbuilt:view:datasheet``).
    * - L4
      - Area. mirror_1to20, res_ratio and cap_array take 92,016 um2 on SKY130 and 88,491 um2 on SG13G2, before the
        second mirror, the bandgap, the comparator and the logic, against the 100,000 um2 stretch row. The NMOS
@@ -400,8 +410,8 @@ keep.
      - Minor. The cascode is four times the stack's width, which gives the stack about n Ut ln 4 more Vds.
      - ``benches/mirror_window.sp`` at every corner. SKY130 now holds down to 0.1 V; SG13G2 at 125 C does not,
        because there the current that rises at low output voltage is junction leakage, which the wider drain
-       adds to (``doc/design.rst``, Block benches by corner). The transfer bench of part 2 measures its INL
-       (``channel_sg13g2:spec:inl*``).
+       adds to (``doc/design.rst``, Block benches by corner). The transfer bench gives 0.0139 % FS of INL at
+       ff_hot against 0.0045 % FS or less at the other SG13G2 corners.
    * - B7
      - A DC sweep of the reference on SKY130 needs gmin stepping at each point, and a stray Newton iterate overflows
        the poly resistor's expression, which ngspice reports as an error and signoff counts as a failed run. Sweeps
@@ -418,3 +428,62 @@ core's copies with 1.07 V or more over their saturation voltage; the two-point s
 on SKY130 as simulated, 0.80 % FS with the card's TC, and 0.93 % FS on SG13G2; the slope's change with supply at
 0.09 % or less; the core loop at 81 to 86 degrees (SKY130) and 47 to 72 degrees (SG13G2) with added wiring; and, with
 the card's TC at ff, 125 C, a top of the Vc swing at 2.10 V, inside the charge mirror's window.
+
+Found while building the channel
+--------------------------------
+
+These came up while the CDM, comparator and sequencer were joined into ``pwm_channel`` and simulated with the
+transfer bench. Each is fixed in the design or the bench, except P2, which binds part 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - P1
+     - The Vc swing against the mirrors' windows. A swing that leaves the Ims sink's window at its low end moves
+       INL and the short widths with the corner, and one that leaves the charge mirror's window at its high end
+       bends the long widths.
+     - Vr near 0.8 V, 0.38 V or more above the sink's window at every corner, and the top of the swing at 2.10 V
+       or less, 0.28 V or more under the charge mirror's window. On SG13G2 at 125 C the charge mirror's window
+       does not reach down to Vc (B6).
+     - The hand working in ``doc/design.rst`` (Vr and the Vc swing) against the windows of
+       ``benches/mirror_window.sp``, and ``benches/transfer.sp`` at every corner in both kits, with an INL of
+       0.0168 % FS or less.
+   * - P2
+     - One conversion on the schematic costs 66 s on SKY130 and 134 s on SG13G2 at their slowest corners,
+       against the 6 s of R8. The channel holds 928 devices, and gear with a tight truncation tolerance takes
+       about 4,500 time points a conversion where the ramps alone need 2,000.
+     - Not fixed. Part 3 adds about 135 conversions a kit (supply, temperature, start-up and Monte Carlo), so the
+       benches' settings or the device count must bring the cost down first.
+     - ``doc/design.rst`` (Cost of a conversion on the schematic), and the CI time of each run.
+   * - P3
+     - ngspice folds net names to lower case, so the sequencer's inner net "sw" joined the port SW.
+     - ``fieldsense/topology.py`` refuses two nets of a subcircuit that differ only in case.
+     - ``tests/test_topology.py``.
+   * - P4
+     - With the clock's complements as the two phases, both flip-flops were transparent for the clock inverter's
+       skew, and Q1's rise ran through to Q2 at the SW rise.
+     - Non-overlapping phases from cross-coupled NORs.
+     - ``benches/transfer.sp``: one pulse a conversion that starts within 5 us of the SW fall, at every corner.
+   * - P5
+     - The dummy node's follower rang at about 15 MHz with only the off gates' drains as its load.
+     - Five Cp units on the dummy node.
+     - ``benches/transfer.sp`` at every corner.
+   * - P6
+     - At RESET's rise L1 clears just before L2, and PRE pulsed between the two, which moved Vc by 2 mV before
+       the charge.
+     - PRE is held off while RESET is high.
+     - ``benches/transfer.sp`` (slope and INL at every corner).
+   * - P7
+     - With trapezoidal integration, steps of tens of nanoseconds at the 2 us cap let a latch settle in its other
+       state within one step. On SG13G2 at the default reltol the PNPs' step collapsed as the comparator tripped.
+       The operating point fails with Vc free, because the comparator, logic and steering close a loop of very
+       high gain at DC.
+     - The channel benches solve with gear, trtol=1 and reltol=1e-4, and start with Vc set above Vr, from where
+       the reset sequence always ends at the falling trip.
+     - ``benches/transfer.sp`` and ``benches/comparator.sp`` complete at every corner in both kits. The start
+       from Vc at 0 V and at VDD comes with the start-up bench of part 3 (``channel_sky130:spec:startup*``).
