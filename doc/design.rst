@@ -879,9 +879,9 @@ Area and cost
 The areas are estimates from the library as laid out: a MOS device takes its gate area times the ratio of
 mirror_1to20's area to its gate area (1.63 on SKY130, 1.74 on SG13G2), or half a tgate's area where that is more; a
 resistor takes its share of res_ratio; a PNP takes the generator's cell (13.4 x 13.4 um for pnp_05v5_W3p40L3p40 in
-Magic, 7.9 x 6.4 um for pnpMPA 2/2 um in KLayout). The blocks of part 2 are counted from the architecture, with Cp and
-the comparator's pair at their test cells' areas. The cost of a conversion scales the extracted mirror's cost per
-device at the slowest corner with KLU and the 2 us cap (0.58 and 2.07 s/ms for 230 and 368 devices).
+Magic, 7.9 x 6.4 um for pnpMPA 2/2 um in KLayout). Cp and the comparator's pair take their test cells' areas. The
+cost of a conversion scales the extracted mirror's cost per device at the slowest corner with KLU and the 2 us cap
+(0.58 and 2.07 s/ms for 230 and 368 devices). The figures come from ``python -m fieldsense.sizing --kit <kit>``.
 
 .. list-table::
    :header-rows: 1
@@ -901,41 +901,43 @@ device at the slowest corner with KLU and the 2 us cap (0.58 and 2.07 s/ms for 2
      - 55,219 um2
      - 99
      - 13,748 um2
-   * - CDM (Cp and four gates), planned
-     - 8
-     - 42,617 um2
-     - 8
-     - 53,018 um2
-   * - comparator, planned
-     - 24
-     - 1,208 um2
-     - 24
-     - 1,388 um2
-   * - sequencer and output, planned
-     - 48
-     - 1,920 um2
-     - 48
-     - 1,920 um2
+   * - CDM
+     - 319
+     - 56,752 um2
+     - 319
+     - 70,492 um2
+   * - comparator
+     - 22
+     - 1,464 um2
+     - 22
+     - 1,689 um2
+   * - sequencer and output
+     - 152
+     - 5,472 um2
+     - 156
+     - 7,020 um2
    * - channel
-     - 515
-     - 162,099 um2
-     - 549
-     - 104,299 um2
-   * - cost of a conversion at the slowest corner
-     - 5.2 s
+     - 928
+     - 180,042 um2
+     - 966
+     - 127,174 um2
+   * - cost of a conversion at the slowest corner, scaled from the mirror
+     - 9.4 s
      -
-     - 12.4 s
+     - 21.7 s
      -
    * - one kit's CI, 205 conversions
-     - 1,065 core-s
+     - 1,919 core-s
      -
-     - 2,532 core-s
+     - 4,456 core-s
      -
 
 Neither kit meets the 100,000 um2 stretch row by this estimate. On SKY130 the core's five 4 x 20/20 um copies, the
-amplifier's 106/20 um pair, the charge mirror's 28 units of 4 x 15/18 um and 41 resistor units take most of it,
-each for the matching of SKY130's PMOS (12 mV um) and the headroom bounds above. Both kits stay within R8's budget
-by estimate, 3,600 core-seconds together, 30 minutes on 2 cores, although SG13G2 exceeds R8's 6 s per conversion.
+amplifier's 106/20 um pair, the charge mirror's 28 units of 4 x 15/18 um, 41 resistor units and Cp take most of
+it, each for the matching of SKY130's PMOS (12 mV um) and the headroom bounds above. The device counts include the
+289 capacitor units of Cp with its dummy ring and the 5 on the dummy node. The cost scaled from the mirror is several
+times below what the transfer bench measures on the schematic (Cost of a conversion on the schematic, below),
+because the channel's benches take far more time points than the mirror's 4 ms transient.
 
 Reference module
 ----------------
@@ -1542,3 +1544,372 @@ exceeds 1.5 %, so VBG alone leaves the temp_shift row met at every corner, with 
 channel (the mirrors' drift, the switches' leakage, the comparator). The review measured 0.47 % FS (SKY130) and
 0.93 % FS (SG13G2, ff, 125 C) for this part of the channel. The whole shift is measured by the temperature bench of
 part 3.
+
+Charge/discharge module
+-----------------------
+
+The CDM (``netlists/cdm.sp``, from ``fieldsense/channel/cdm.py``) holds Cp, the library's ``cap_array``, from VC to
+VSS. Four currents reach it: Icp from the V-I converter's output unit, the Ims sink, IPRE and IDIS. Each flows all
+the time and is steered by a pair of library transmission gates, into VC while its control is high and otherwise
+into a dummy node. A follower holds the dummy node at Vc, so a mirror output sees the same voltage whichever way its
+current goes, and no output is ever switched against a rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - current
+     - control
+     - on Cp during
+   * - Icp
+     - CHG
+     - the charge, Q1 and not Q2
+   * - Ims
+     - DIS
+     - the measured discharge, and the last step of the reset sequence
+   * - IPRE
+     - PRE
+     - the precharge of the reset sequence
+   * - IDIS
+     - FAST
+     - the fast discharge of the reset sequence
+
+The follower is the V-I converter's OTA with its output tied to its inverting input, on a tail of two PB widths,
+about 2 uA. The dummy node carries five of Cp's 225 units, about 1 pF. Without them the follower rang at about
+15 MHz, because its only load was the off gates' drains. While a conversion runs, IPRE flows into the dummy node
+and IDIS out of it, about 1 uA each, and with Icp and Ims the follower's output carries no more than about 0.15 uA.
+
+The ports are VDD, VSS, VC, ICP, IMS, IPRE, IDIS, the four controls with their complements (CHG, CHGB, DIS, DISB,
+PRE, PREB, FAST, FASTB) and PB.
+
+Comparator
+----------
+
+The comparator (``netlists/comparator.sp``) takes Vr on INP and Vc on INN. Its preamplifier is the library's
+``pair_cc``, 4/1 um phv devices in their guard ring, on a tail of two PB copies, with an nhv 2/4 um mirror load. A
+second stage (an nhv 2/4 um on a PB copy) and two inverters follow, so OUT is high while Vc lies above Vr. There is
+no hysteresis, so the rising and falling thresholds are one, and the falling trip that ends a pulse is the same
+trip at which the reset sequence leaves Vc. Offset and delay at the trip therefore fall out of the width to first
+order, because both ends of the measured discharge are the same falling crossing at the same slope.
+
+``benches/comparator_step.sp`` is a study bench of the comparator alone with the reference module: INN steps from
+10 mV above Vr to 1 mV below it and back to 1 mV above it. ``benches/comparator.sp`` measures the delay in the
+channel, from Vc crossing Vr at the nominal discharge slope to the GEOUT fall into 1 pF.
+
+Sequencer and output
+--------------------
+
+The sequencer (``netlists/sequencer.sp``) is static CMOS on the logic units (nhv 1/0.5 um, phv 2/0.5 um). Its two
+flip-flops are master-slave on library transmission gates and run on two non-overlapping phases made from SW by
+cross-coupled NORs with two inverters of delay. Q1 takes VDD at the SW rise, and Q2 takes Q1 at the SW fall, and
+RESET low clears both. With plain complements of SW as the phases, both flip-flops were transparent for the clock
+inverter's skew, and Q1's rise ran through to Q2 at the same edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - logic
+   * - CHG
+     - Q1 and not Q2 (MS1)
+   * - DIS
+     - comparator and (Q2 or L2)
+   * - FAST
+     - RESET low and not L1
+   * - PRE
+     - L1 and not L2, held off while RESET is high
+   * - GEOUT
+     - Q2 and comparator, through a 4/0.5 um and 8/0.5 um output stage
+
+The reset sequence runs on two NAND latches while RESET is low. FAST discharges Cp until the comparator reads Vc
+below Vr, which sets L1. PRE then lifts Vc until the comparator reads it above Vr, which sets L2, and DIS lets Ims
+take Vc back down to the falling trip, where the comparator ends it. Vc therefore rests at the trip reached by Ims,
+whatever it was before. L2 is cleared with L1, and both are cleared while RESET is high. RESET's rise clears L1 just
+before L2, and PRE would pulse in between, so PRE is gated with RESET. Before that gate the pulse moved Vc by 2 mV.
+
+Until VBG is up, a weak pull-up against an nbias NMOS on VBG holds the latches clear, so after power-up the
+sequence starts from its first step. The start-up bench of part 3 exercises this.
+
+The ports are VDD, VSS, RESET, SW, COMP, COMPB, VBG, GEOUT and the controls with their complements.
+
+Vr and the Vc swing
+-------------------
+
+Vr is VBG times 8/12, 0.817 V on SKY130 and 0.787 V on SG13G2 by hand. A conversion starts with Vc at the falling
+trip, so Vc spans Vr to Vr + Icp Tch/Cp, with Tch = 0.5 ms. At Vsen = 1.1 V the hand analysis gives a swing of
+0.768 V on the model's 45 pF with the resistors as ngspice simulates them, and 0.978 V at 125 C with the card's TC
+on SKY130. Low passives at ff make Cp smaller, and the design review put the top of the swing at 2.10 V at ff,
+125 C with the card's TC. Vc thus stays between 0.79 and 2.10 V while a mirror output is on Cp. The fast discharge
+and the precharge move Vc between the rails and Vr with only the reset currents on Cp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window over the corners
+     - SKY130
+     - SG13G2
+   * - Ims sink, low end
+     - 0.44 V or less
+     - 0.30 V or less
+   * - Ims sink, high end
+     - 2.70 V or more
+     - 2.66 V or more
+   * - charge mirror, low end
+     - 0.1 V (the sweep's first step)
+     - 0.1 V, except 2.10 V at ss_hot and 3.08 V at ff_hot
+   * - charge mirror, high end
+     - 2.38 V or more
+     - 2.29 V or more
+
+The windows are those of the block benches above (0.1 % of the current against its value at the input's
+voltage), at all five corners on SKY130 and at four on SG13G2, where the ff_cold run did not finish. The Ims sink
+holds the whole swing with 0.38 V or more of margin below Vr and 0.56 V or more above the top of the swing. The
+charge mirror holds it on SKY130 with 0.28 V or more above the top. On SG13G2 at 125 C the charge mirror's window
+does not hold, because its output's junction leakage to the n-well rises at low output voltage (design review, B6). The
+transfer bench measures what that costs, 0.0139 % FS of INL at ff_hot against 0.0045 % FS at ss_hot and 0.0042 %
+FS at tt.
+
+Transfer and comparator by corner
+---------------------------------
+
+The figures come from ``signoff sim signoff/channel_<kit>.toml transfer --schematic --corner <corner>`` and the
+same with ``comparator`` and ``comparator_step``, at commit 21eb590 (the step bench at 034cbfa), on the schematic of
+pwm_channel. The transfer bench runs seven conversions at Vsen 0.5 to 1.1 V, changing Vsen 1.25 ms before the SW
+rise that starts each charge, and solves with KLU at the 2 us step cap.
+
+.. list-table:: SKY130
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - slope, us/mV
+     - 0.9715
+     - 0.9754
+     - 0.9726
+     - 0.9762
+     - 0.9727
+   * - INL, % FS
+     - 0.0024
+     - 0.0168
+     - 0.0046
+     - 0.0013
+     - 0.0051
+   * - supply current, uA
+     - 20.68
+     - 17.10
+     - 17.18
+     - 25.23
+     - 24.51
+   * - start delay, us
+     - 0.010
+     - 0.011
+     - 0.010
+     - 0.010
+     - 0.010
+   * - width at 0.5 V, us
+     - 85.28
+     - 85.65
+     - 86.03
+     - 87.36
+     - 87.32
+   * - width at 1.1 V, us
+     - 668.15
+     - 670.82
+     - 669.55
+     - 673.07
+     - 670.92
+   * - comparator delay in the channel, us
+     - 0.399
+     - 0.423
+     - 0.487
+     - 0.314
+     - 0.363
+   * - discharge ramp at the crossing, mV/us
+     - -1.140
+     - -0.868
+     - -0.871
+     - -1.528
+     - -1.533
+   * - comparator alone, 1 mV overdrive, falling, us
+     - 0.399
+     - 0.424
+     - 0.483
+     - 0.319
+     - 0.365
+   * - comparator alone, 1 mV overdrive, rising, us
+     - 0.315
+     - 0.319
+     - 0.377
+     - 0.251
+     - 0.303
+
+.. list-table:: SG13G2
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - slope, us/mV
+     - 1.0097
+     - 1.0115
+     - 1.0171
+     - 1.0064
+     - 1.0120
+   * - INL, % FS
+     - 0.0042
+     - 0.0052
+     - 0.0045
+     - 0.0047
+     - 0.0139
+   * - supply current, uA
+     - 21.70
+     - 18.94
+     - 17.92
+     - 26.03
+     - 24.72
+   * - start delay, us
+     - 0.010
+     - 0.011
+     - 0.010
+     - 0.010
+     - 0.010
+   * - width at 0.5 V, us
+     - 106.15
+     - 106.08
+     - 111.51
+     - 104.50
+     - 112.36
+   * - width at 1.1 V, us
+     - 711.97
+     - 712.96
+     - 721.77
+     - 708.35
+     - 719.59
+   * - comparator delay in the channel, us
+     - 0.606
+     - 0.623
+     - 0.787
+     - 0.483
+     - 0.606
+   * - discharge ramp at the crossing, mV/us
+     - -1.095
+     - -0.913
+     - -0.880
+     - -1.367
+     - -1.316
+   * - comparator alone, 1 mV overdrive, falling, us
+     - 0.548
+     - 0.546
+     - 0.723
+     - 0.433
+     - 0.564
+   * - comparator alone, 1 mV overdrive, rising, us
+     - 0.649
+     - 0.659
+     - 0.855
+     - 0.520
+     - 0.681
+
+Every row of the specification that these benches print is met on the schematic at every corner: slope within 0.9
+to 1.1 us/mV, INL under 0.1 % FS, supply current under 200 uA, start delay under 5 us and the comparator's delay
+under 2 us. The stretch row for the original circuit's linearity, 0.004 % FS, is met only at SKY130 tt and ff_cold.
+
+The hand analysis gives a slope of 0.9786 us/mV (SKY130) and 1.0167 us/mV (SG13G2) at tt, 0.7 % above the
+simulated figures in both kits. ``make check-hand`` compares the two from the transfer bench's tt run and fails on
+a factor of 2 or a wrong sign. The INL follows the Icp INL of the V-I converter: the largest on SKY130, 0.0168 % FS at
+ss_cold, is the corner where ``vi_dc`` gave 0.019 % of span (design review, B4), and on SG13G2 ff_hot adds the
+charge mirror's leakage, which the review put at 0.012 % FS.
+
+Cost of a conversion on the schematic
+-------------------------------------
+
+The transfer bench simulates 28 ms, seven conversions of 4 ms, so a conversion costs a seventh of a run. The
+figures below are the CPU seconds of one ngspice thread from ``/usr/bin/time -f "user=%U"`` around
+``signoff sim signoff/channel_<kit>.toml transfer --schematic --corner <corner>`` at commit 21eb590, which include
+about 5 s of model loading. Eight to eleven runs shared the 8 cores, and repeated runs of one deck differed by up to
+a third in wall time. The slowest corner of each kit is the one with the most time points in the batch run of all
+ten corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - time points
+     - CPU s a run
+     - s a conversion
+     - extracted, by estimate
+   * - SKY130 tt
+     - 31,879
+     - 395
+     - 56
+     - 73
+   * - SKY130 ff_cold, the slowest
+     - 33,272
+     - 459
+     - 66
+     - 85
+   * - SG13G2 ff_hot, the slowest
+     - 47,638
+     - 935
+     - 134
+     - 159
+
+The extracted channel is estimated by the ratio of the extracted ``mirror_1to20`` to its schematic in
+``benches/mirror_cost.sp`` at tt with the 2 us cap, 1.29 on SKY130 and 1.19 on SG13G2
+(``signoff sim signoff/channel_<kit>.toml mirror_cost --corner tt --at tmax=2u``, with and without ``--schematic``).
+The wiring capacitance of the blocks between the mirrors is not in that ratio.
+
+A conversion takes about 4,500 time points on SKY130 and up to 6,800 on SG13G2, where the ramps alone at the 2 us
+cap need 2,000. Gear with trtol=1 keeps the step short wherever the logic or the comparator moves, and reltol=1e-4
+adds Newton iterations. Each time point costs about 12 ms on SKY130 and 20 ms on SG13G2, for 928 and 966 devices,
+1.5 to 2.6 times the mirror's cost per device and point. A conversion therefore costs 9 to 22 times the 6 s of R8,
+and the estimate scaled from the mirror in Area and cost above is 6 to 7 times low (design review, P2).
+
+Widths at the 2 us and 0.1 us caps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transfer bench's deck from the tt run above, with its ``tran`` line's cap changed to 0.1 us, was run once with
+``ngspice -b run.sp`` outside CI, with signoff's ``.spiceinit`` (one thread). Every width agrees with the 2 us run
+within 0.01 us, against the 0.05 us that the architecture allows, so the 2 us cap stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vsen, V
+     - SKY130 tt, 2 us cap
+     - SKY130 tt, 0.1 us cap
+   * - 0.5
+     - 85.275 us
+     - 85.275 us
+   * - 0.6
+     - 182.423 us
+     - 182.424 us
+   * - 0.7
+     - 279.550 us
+     - 279.550 us
+   * - 0.8
+     - 376.690 us
+     - 376.700 us
+   * - 0.9
+     - 473.840 us
+     - 473.840 us
+   * - 1.0
+     - 571.000 us
+     - 571.000 us
+   * - 1.1
+     - 668.150 us
+     - 668.150 us
+   * - slope, us/mV
+     - 0.971453
+     - 0.971453
+   * - INL, % FS
+     - 0.0024
+     - 0.0019
+
+The 0.1 us run took 296,803 time points and 3,167 s, against 31,879 points at 2 us.
