@@ -106,7 +106,8 @@ def compare_transfer(kit, log):
     measured = printed(log, ("slope_us_per_mv",))["slope_us_per_mv"] * 1e-3
     expected = sizing.channel(kit).slope
     ok = agrees(measured, expected)
-    line = f"transfer slope: {measured * 1e3:.4g} us/mV simulated, {expected * 1e3:.4g} by hand, {'agree' if ok else 'DIFFER'}"
+    verdict = "agree" if ok else "DIFFER"
+    line = f"transfer slope: {measured * 1e3:.4g} us/mV simulated, {expected * 1e3:.4g} by hand, {verdict}"
     return line, ok
 
 
