@@ -1871,45 +1871,90 @@ adds Newton iterations. Each time point costs about 12 ms on SKY130 and 20 ms on
 1.5 to 2.6 times the mirror's cost per device and point. A conversion therefore costs 9 to 22 times the 6 s of R8,
 and the estimate scaled from the mirror in Area and cost above is 6 to 7 times low (design review, P2).
 
+Time of make test
+~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME, at commit 44eea5e, took 2,043 s on this 8-core machine while three
+to six other simulations shared it, and ``/usr/bin/time`` around it counted 6,807 CPU seconds (user and system).
+``signoff run`` took 584 s on SKY130 and 1,128 s on SG13G2, most of it the ten transfer and comparator runs of each
+kit. On 2 cores the same work needs at least 3,400 s, 57 minutes, if both cores stay busy, which leaves no room
+under the 60 minutes for part 3's benches. At the measured cost per conversion, part 3's 135 more conversions a
+kit would add about 9,000 core-seconds on SKY130 and 18,000 on SG13G2 (design review, P2).
+
 Widths at the 2 us and 0.1 us caps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transfer bench's deck from the tt run above, with its ``tran`` line's cap changed to 0.1 us, was run once with
-``ngspice -b run.sp`` outside CI, with signoff's ``.spiceinit`` (one thread). Every width agrees with the 2 us run
-within 0.01 us, against the 0.05 us that the architecture allows, so the 2 us cap stands.
+The transfer bench's deck from each kit's tt run above, with its ``tran`` line's cap changed to 0.1 us, was run once
+with ``ngspice -b run.sp`` outside CI, with signoff's ``.spiceinit`` (one thread). On SKY130 every width agrees with
+the 2 us run within 0.01 us, against the 0.05 us that the architecture allows. On SG13G2 five of the seven widths
+are 0.17 to 0.21 us longer at 0.1 us, so the 2 us cap does not hold there.
 
 .. list-table::
    :header-rows: 1
 
    * - Vsen, V
-     - SKY130 tt, 2 us cap
-     - SKY130 tt, 0.1 us cap
+     - SKY130, 2 us
+     - SKY130, 0.1 us
+     - SG13G2, 2 us
+     - SG13G2, 0.1 us
    * - 0.5
      - 85.275 us
      - 85.275 us
+     - 106.146 us
+     - 106.353 us
    * - 0.6
      - 182.423 us
      - 182.424 us
+     - 207.092 us
+     - 207.095 us
    * - 0.7
      - 279.550 us
      - 279.550 us
+     - 308.050 us
+     - 308.040 us
    * - 0.8
      - 376.690 us
      - 376.700 us
+     - 409.010 us
+     - 409.210 us
    * - 0.9
      - 473.840 us
      - 473.840 us
+     - 510.000 us
+     - 510.180 us
    * - 1.0
      - 571.000 us
      - 571.000 us
+     - 610.980 us
+     - 611.160 us
    * - 1.1
      - 668.150 us
      - 668.150 us
+     - 711.970 us
+     - 712.140 us
    * - slope, us/mV
      - 0.971453
      - 0.971453
+     - 1.00971
+     - 1.00987
    * - INL, % FS
      - 0.0024
      - 0.0019
+     - 0.0042
+     - 0.0240
 
-The 0.1 us run took 296,803 time points and 3,167 s, against 31,879 points at 2 us.
+The 0.1 us runs took 296,803 time points and 3,167 s (SKY130) and 302,987 points and 3,863 s (SG13G2).
+
+The SG13G2 differences come from where Vc starts each charge. After the reset sequence Vc rests at the trip with
+every current steered to the dummy node, and in simulation it creeps upward there, by 0.27 mV/ms at the 2 us cap and
+0.59 mV/ms at 0.1 us in the first 4.5 ms of the tt deck. The comparator catches the creep while RESET is low, so Vc
+saws by about 0.2 mV below the trip, and after RESET rises it creeps freely until the SW rise. The charge then
+starts 0.22 mV higher in the 0.1 us run of the first conversion, which is the 0.21 us of its width.
+
+The creep is not a current of the circuit. An operating point of the CDM with the reference module, every control
+off and VC held at Vr, gives 2.3 pA into VC, 0.05 mV/ms on Cp. Cp's ``cap_array`` alone, with only 1e15 Ohm to
+ground, creeps by 0.44 mV/ms with KLU and 0.12 mV/ms with the default solver, and the rate does not move with reltol
+(1e-4 to 1e-6), abstol, vntol, chgtol, maxord or the step cap. One ``cap_cmim`` unit creeps by 0.0066 mV/ms, and an
+ideal 45 pF capacitor not at all. The kit's ``cap_cmim`` is a capacitor behind a 55 mOhm resistor, and the array
+holds 225 of them on VC. The SKY130 MIM model has no such resistor, and its widths agree at both caps. These decks
+were run once on this machine from copies of the tt run's deck and are not kept.

@@ -487,3 +487,13 @@ transfer bench. Each is fixed in the design or the bench, except P2, which binds
        the reset sequence always ends at the falling trip.
      - ``benches/transfer.sp`` and ``benches/comparator.sp`` complete at every corner in both kits. The start
        from Vc at 0 V and at VDD comes with the start-up bench of part 3 (``channel_sky130:spec:startup*``).
+   * - P8
+     - On SG13G2 the transfer widths at the 2 us cap differ from a 0.1 us run by up to 0.21 us at tt, against the
+       0.05 us of the architecture. Vc creeps at rest by 0.27 to 0.59 mV/ms in simulation, which moves the start
+       of each charge, while an operating point gives 0.05 mV/ms. Cp's 225 ``cap_cmim`` units, each a capacitor
+       behind 55 mOhm, creep the same way alone, and the rate follows the solver, not the tolerances.
+     - Not fixed. The SG13G2 INL at the 2 us cap reads 0.0042 % FS at tt against 0.0240 % FS at 0.1 us, both
+       within the row, and the slope agrees within 0.02 %. A bench setting or a Cp model that holds the charge
+       is still to be found.
+     - ``doc/design.rst`` (Widths at the 2 us and 0.1 us caps), once outside CI, and
+       ``channel_sg13g2:spec:inl``.
