@@ -1871,14 +1871,52 @@ adds Newton iterations. Each time point costs about 12 ms on SKY130 and 20 ms on
 1.5 to 2.6 times the mirror's cost per device and point. A conversion therefore costs 9 to 22 times the 6 s of R8,
 and the estimate scaled from the mirror in Area and cost above is 6 to 7 times low (design review, P2).
 
+Levers tried on the transfer bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only the ``.option`` line and the ``tran`` line's tstep were varied, on copies of signoff's deck at commit 034cbfa,
+with every width held to the reference within 0.05 us. None passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - SKY130
+     - SG13G2 tt
+   * - tstep 1u for 10n
+     - same widths and step count at tt, no saving
+     - widths within 0.03 us, no saving
+   * - trtol=7
+     - 27 % fewer points, every width 0.336 us longer at tt
+     - "Timestep too small"
+   * - trtol=3
+     - GEOUT high before the SW fall at tt
+     - "Timestep too small"
+   * - trtol=2
+     - exact at tt, ss_cold and ss_hot, no figure at ff_cold and ff_hot
+     - "Timestep too small"
+   * - default reltol (1e-3)
+     - GEOUT high before the SW fall at tt
+     - "Timestep too small"
+   * - trtol=0.5
+     - same figures at tt and ff_cold, 14 % more points
+     - widths within 0.02 us
+
+The tighter trtol reproduces the reference, and so does the 0.1 us cap on SKY130 at tt and at ff_cold, where
+trtol=2 failed, so those failures are steps too long for the latches, not a race of the circuit. A conversion on SKY130 tt takes about 4,500 accepted and
+1,100 rejected time points at 3.7 Newton iterations each, and 72 % of the time goes into device evaluation. The
+2 us cap alone asks for 2,000 points a conversion, which at two iterations each would still cost about 11 s on
+SKY130 and 19 s on SG13G2, so R8's 6 s needs fewer conversions, a longer cap or fewer devices, not another option.
+
 Time of make test
 ~~~~~~~~~~~~~~~~~
 
-``.ci/run`` on a clean clone with an empty HOME, at commit 44eea5e, took 2,043 s on this 8-core machine while three
-to six other simulations shared it, and ``/usr/bin/time`` around it counted 6,807 CPU seconds (user and system).
-``signoff run`` took 584 s on SKY130 and 1,128 s on SG13G2, most of it the ten transfer and comparator runs of each
-kit. On 2 cores the same work needs at least 3,400 s, 57 minutes, if both cores stay busy, which leaves no room
-under the 60 minutes for part 3's benches. At the measured cost per conversion, part 3's 135 more conversions a
+``.ci/run`` on a clean clone with an empty HOME, at commit 1b36b0b, took 1,582 s on this 8-core machine with one
+other simulation beside it, and ``/usr/bin/time`` around it counted 5,965 CPU seconds (user and system).
+``signoff run`` took 464 s on SKY130 and 841 s on SG13G2, most of it the ten transfer and comparator runs of each
+kit. An earlier run at commit 44eea5e, with three to six other simulations beside it, took 2,043 s and 6,807 CPU
+seconds. On 2 cores the same work needs at least 2,980 s, 50 minutes, if both cores stay busy, which leaves about
+10 minutes under the 60 for part 3's benches. At the measured cost per conversion, part 3's 135 more conversions a
 kit would add about 9,000 core-seconds on SKY130 and 18,000 on SG13G2 (design review, P2).
 
 Widths at the 2 us and 0.1 us caps
@@ -1943,7 +1981,9 @@ are 0.17 to 0.21 us longer at 0.1 us, so the 2 us cap does not hold there.
      - 0.0042
      - 0.0240
 
-The 0.1 us runs took 296,803 time points and 3,167 s (SKY130) and 302,987 points and 3,863 s (SG13G2).
+The 0.1 us runs took 296,803 time points and 3,167 s (SKY130) and 302,987 points and 3,863 s (SG13G2). A third
+0.1 us run, of SKY130 at ff_cold, gave every figure of the 2 us run to the digits printed (slope 0.976177 us/mV,
+widths 87.361 to 673.07 us, INL 0.00128 % FS) in 298,274 points and 1,898 s.
 
 The SG13G2 differences come from where Vc starts each charge. After the reset sequence Vc rests at the trip with
 every current steered to the dummy node, and in simulation it creeps upward there, by 0.27 mV/ms at the 2 us cap and

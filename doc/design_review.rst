@@ -457,9 +457,11 @@ transfer bench. Each is fixed in the design or the bench, except P2, which binds
      - One conversion on the schematic costs 66 s on SKY130 and 134 s on SG13G2 at their slowest corners,
        against the 6 s of R8. The channel holds 928 devices, and gear with a tight truncation tolerance takes
        about 4,500 time points a conversion where the ramps alone need 2,000.
-     - Not fixed. Part 3 adds about 135 conversions a kit (supply, temperature, start-up and Monte Carlo), so the
-       benches' settings or the device count must bring the cost down first.
-     - ``doc/design.rst`` (Cost of a conversion on the schematic), and the CI time of each run.
+     - Not fixed. Part 3 adds about 135 conversions a kit (supply, temperature, start-up and Monte Carlo). No
+       looser option held the widths, and the 2 us cap alone would still cost about 11 s (SKY130) and 19 s
+       (SG13G2) a conversion, so fewer conversions, a longer cap or fewer devices must bring the cost down.
+     - ``doc/design.rst`` (Cost of a conversion on the schematic, and Levers tried on the transfer bench), and the
+       CI time of each run.
    * - P3
      - ngspice folds net names to lower case, so the sequencer's inner net "sw" joined the port SW.
      - ``fieldsense/topology.py`` refuses two nets of a subcircuit that differ only in case.
