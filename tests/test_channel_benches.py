@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -14,7 +15,8 @@ COMPARATOR = ("delay_us", "ramp_mv_per_us")
 
 # Widths, start delays and comparator lag in s, currents in A, ramp in V/s; u = Vsen - 0.8 V.
 KNOBS = dict(width0=400e-6, width1=1e-3, width2=200e-6, width3=0, delay0=2e-6, delay1=0, idd0=100e-6, idd1=0,
-             lag=0, ramp=1.1e3, bottom=-0.1, stuck=0, swapped=0, inverted=0, missing=0)
+             lag=0, ramp=1.1e3, bottom=-0.1, stuck=0, swapped=0, inverted=0, missing=0, slope_vdd1=0, slope_vdd2=0,
+             temp1=0, temp2=0, first_low=0, first_high=0, rest0=0, vbg_vdd=0, vbg_temp=0)
 
 
 def run(tmp_path, bench, vdd=3.3, **knobs):
@@ -37,7 +39,7 @@ def figures(log, *names):
 
 def passed(tmp_path, bench, names, **knobs):
     code, log = run(tmp_path, bench, **knobs)
-    assert code == 0 and "error" not in log.lower(), log[-2000:]
+    assert code == 0 and not re.search(r"(?im)^\s*error", log), log[-2000:]
     return figures(log, *names)
 
 
@@ -156,3 +158,131 @@ def test_whole_log_reads(transfer_log):
 def test_damaged_log_fails(transfer_log, edit):
     with pytest.raises(studies.StudyError):
         figures(edit(transfer_log), *TRANSFER)
+
+
+# PART 3 BENCHES
+# The stand-in's slope term is width1 (1 + a dV + b dV^2) with dV = VDD - 3.3 V, so with width3 and delay1 at 0 the
+# two-point slope is exactly that, and full scale at 27 C is 600 us. Each case below sits 1 % past its row's limit,
+# once with the worst point at either end.
+
+SUPPLY = ("slope_change_pct", *(f"slope_{i}_us_per_mv" for i in range(3)), *(f"vbg_{i}_v" for i in range(3)))
+TEMPERATURE = ("shift_pct_fs", "slope_27c_us_per_mv", *(f"width_{i}_us" for i in range(3)),
+               *(f"vbg_{i}_v" for i in range(3)))
+STARTUP = ("first_error_pct_fs", *(f"width_{kind}_{i}_us" for kind in ("first", "third") for i in range(2)))
+MC = ("slope_us_per_mv", "width_low_us", "width_high_us")
+
+# At 2.7 V the change is -0.6 a + 0.36 b, at 3.6 V 0.3 a + 0.09 b.
+SUPPLY_ORDERS = {"low": dict(slope_vdd1=0, slope_vdd2=0.0101 / 0.36),
+                 "high": dict(slope_vdd1=1.2 * 0.0101 / 0.45, slope_vdd2=0.0101 / 0.45)}
+
+
+@pytest.mark.parametrize("order", SUPPLY_ORDERS)
+def test_supply_by_hand(tmp_path, order):
+    a, b = SUPPLY_ORDERS[order]["slope_vdd1"], SUPPLY_ORDERS[order]["slope_vdd2"]
+    found = passed(tmp_path, "supply", SUPPLY, **SUPPLY_ORDERS[order])
+    assert found == pytest.approx({"slope_change_pct": 1.01, "slope_0_us_per_mv": 1.0,
+                                   "slope_1_us_per_mv": 1 - 0.6 * a + 0.36 * b,
+                                   "slope_2_us_per_mv": 1 + 0.3 * a + 0.09 * b,
+                                   **{f"vbg_{i}_v": 1.2 for i in range(3)}}, rel=1e-3)
+
+
+# The width moves by t (T - 27) + c (T - 27)^2: 12.12 us (2.02 % FS) at 125 C with c = 0, and at -40 C with
+# t = -80 c, where 125 C moves it by 1,764 c against 9,849 c.
+TEMPERATURE_ORDERS = {"hot": (12.12e-6 / 98, 0, 8.286 / 6), "cold": (-80 * 12.12e-6 / 9849, 12.12e-6 / 9849,
+                                                                      1764 * 12.12 / 9849 / 6)}
+
+
+@pytest.mark.parametrize("order", TEMPERATURE_ORDERS)
+def test_temperature_by_hand(tmp_path, order):
+    linear, square, other = TEMPERATURE_ORDERS[order]
+    found = passed(tmp_path, "temperature", TEMPERATURE, temp1=linear, temp2=square)
+    width = 400 - 2
+    hot = 98 * linear + 9604 * square
+    cold = -67 * linear + 4489 * square
+    assert found == pytest.approx({"shift_pct_fs": 2.02, "slope_27c_us_per_mv": 1.0, "width_0_us": width,
+                                   "width_1_us": width + cold * 1e6, "width_2_us": width + hot * 1e6,
+                                   **{f"vbg_{i}_v": 1.2 for i in range(3)}}, rel=1e-3)
+    assert min(abs(hot), abs(cold)) * 1e6 / 6 == pytest.approx(other, rel=1e-3)
+
+
+# The first conversion is 6.06 us (1.01 % FS) long in one run and 3 us in the other.
+STARTUP_ORDERS = {"from_0v": (6.06e-6, 3e-6), "from_vdd": (3e-6, 6.06e-6)}
+
+
+@pytest.mark.parametrize("order", STARTUP_ORDERS)
+def test_startup_by_hand(tmp_path, order):
+    low, high = STARTUP_ORDERS[order]
+    found = passed(tmp_path, "startup", STARTUP, first_low=low, first_high=high)
+    narrow, wide = 400 - 300 + 18 - 2, 400 + 300 + 18 - 2
+    assert found == pytest.approx({"first_error_pct_fs": 1.01, "width_first_0_us": narrow + low * 1e6,
+                                   "width_third_0_us": narrow, "width_first_1_us": wide + high * 1e6,
+                                   "width_third_1_us": wide}, rel=1e-3)
+
+
+def test_startup_rest_just_past_fails(tmp_path):
+    assert_fails(tmp_path, "startup", STARTUP, "run 0: Vc has not reached the falling trip", rest0=2.02e-3)
+
+
+def test_startup_rest_just_inside_passes(tmp_path):
+    # Vc starts the first conversion 1.98 mV high, which the discharge at 1.1 mV/us takes 1.8 us to undo.
+    found = passed(tmp_path, "startup", ("first_error_pct_fs",), rest0=1.98e-3)
+    assert found["first_error_pct_fs"] == pytest.approx(100 * 1.8 / 600, rel=1e-2)
+
+
+def test_mc_by_hand(tmp_path):
+    # The two-point slope over +-0.3 V is width1 + 0.09 width3 - delay1.
+    found = passed(tmp_path, "mc", MC, width3=500e-6, delay1=2e-6)
+    assert found == pytest.approx({"slope_us_per_mv": 1.043, "width_low_us": 400 - 300 + 18 - 13.5 - 1.4,
+                                   "width_high_us": 400 + 300 + 18 + 13.5 - 2.6}, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench, names, reason", [
+    ("supply", SUPPLY, "GEOUT is high while RESET is low at 3.3 V"),
+    ("temperature", TEMPERATURE, "GEOUT is high while RESET is low at 27 C"),
+    ("startup", STARTUP, "run 0: GEOUT is high while RESET is low"),
+    ("mc", MC, "GEOUT is high while RESET is low"),
+])
+def test_part3_inverted_geout_fails(tmp_path, bench, names, reason):
+    assert_fails(tmp_path, bench, names, reason, inverted=1)
+
+
+@pytest.mark.parametrize("bench, names, point, reason", [
+    ("supply", SUPPLY, 1.1, "conversion 0 at 3.3 V has no pulse"),
+    ("temperature", TEMPERATURE, 0.5, "conversion 2 at 27 C has no pulse"),
+    ("startup", STARTUP, 1.1, "run 1, conversion 0 has no pulse"),
+    ("mc", MC, 0.5, "conversion 1 has no pulse"),
+])
+def test_part3_missing_pulse_fails(tmp_path, bench, names, point, reason):
+    assert_fails(tmp_path, bench, names, reason, missing=point)
+
+
+def test_mc_late_start_fails(tmp_path):
+    assert_fails(tmp_path, "mc", MC, "conversion 0: GEOUT does not rise within 5 us of the SW fall", delay0=5.1e-6)
+
+
+@pytest.fixture(scope="module")
+def supply_log(tmp_path_factory):
+    code, log = run(tmp_path_factory.mktemp("supply"), "supply", **SUPPLY_ORDERS["low"])
+    assert code == 0, log[-2000:]
+    return log
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: log.replace("slope_change_pct = ", "slope_change_pct = 1.0.", 1),
+    lambda log: log[:log.index("slope_change_pct = ")],
+    lambda log: log[:log.index("slope_1_us_per_mv = ")],
+    lambda log: "",
+], ids=["garbled", "cut_before_figure", "cut_inside_runs", "empty"])
+def test_damaged_supply_log_fails(supply_log, edit):
+    with pytest.raises(studies.StudyError):
+        figures(edit(supply_log), *SUPPLY)
+
+
+def test_vbg_by_temperature_and_supply(tmp_path):
+    # VBG moves 1e-4 a C and 1e-3 a V, so it reads 1.2 (1 - 67e-4), 1.2 (1 + 98e-4), 1.2 (1 - 6e-4) and 1.2 (1 + 3e-4).
+    found = passed(tmp_path, "temperature", ("vbg_0_v", "vbg_1_v", "vbg_2_v"), vbg_temp=1e-4)
+    assert found == pytest.approx({"vbg_0_v": 1.2, "vbg_1_v": 1.2 * (1 - 67e-4), "vbg_2_v": 1.2 * (1 + 98e-4)},
+                                  rel=1e-5)
+    found = passed(tmp_path, "supply", ("vbg_0_v", "vbg_1_v", "vbg_2_v"), vbg_vdd=1e-3)
+    assert found == pytest.approx({"vbg_0_v": 1.2, "vbg_1_v": 1.2 * (1 - 6e-4), "vbg_2_v": 1.2 * (1 + 3e-4)},
+                                  rel=1e-5)

@@ -2,8 +2,10 @@
 
 * LOGIC LEVELS
 * Each level is linear over the middle tenth of the swing, so an edge that ramps evenly switches at its midpoint.
-Brun run VSS v=min(max((v(RESET) - v(VDD) / 2) / (0.1 * v(VDD)) + 0.5, 0), 1)
-Bhigh swhigh VSS v=min(max((v(SW) - v(VDD) / 2) / (0.1 * v(VDD)) + 0.5, 0), 1)
+* Below 1 V of supply the levels read the swing of 1 V, so a ramp from 0 V divides by no zero.
+Bswing swing VSS v=max(v(VDD), 1)
+Brun run VSS v=min(max((v(RESET) - v(swing) / 2) / (0.1 * v(swing)) + 0.5, 0), 1)
+Bhigh swhigh VSS v=min(max((v(SW) - v(swing) / 2) / (0.1 * v(swing)) + 0.5, 0), 1)
 Bu u VSS v=v(VSEN) - 0.8
 
 * STARTED LATCH
@@ -25,12 +27,21 @@ Benable enable VSS v=min(max((v(age) - v(delay)) / v(delay) + 0.5, 0), 1)
 * CHARGE NODE
 * The charge lifts Vc by ramp times the width in one SW high time of 0.5 ms, and the discharge at ramp from the SW
 * fall takes the width, so GEOUT is high for the width less the start delay. RESET low pulls Vc to Vr, and the
-* discharge stops at bottom from Vr.
-Bwidth width VSS v={width0} + v(u) * ({width1} + v(u) * ({width2} + v(u) * {width3}))
+* discharge stops at bottom from Vr. The slope term follows the supply by slope_vdd1 and slope_vdd2 (per V and per
+* V^2 from 3.3 V), and the width follows the temperature by temp1 and temp2 (s per C and per C^2 from 27 C).
+* Until 3.75 ms the width is longer by first_low below 0.8 V and by first_high above it, and until 2.5 ms RESET
+* pulls Vc to rest0 above Vr, for the first conversion of the startup bench. VBG moves by vbg_vdd per V and by
+* vbg_temp per C, as fractions.
+Bdv dv VSS v=v(VDD) - 3.3
+Bwidth width VSS v={width0} + v(u) * ({width1} * (1 + {slope_vdd1} * v(dv) + {slope_vdd2} * v(dv) * v(dv))
++ + v(u) * ({width2} + v(u) * {width3})) + {temp1} * (temper - 27) + {temp2} * (temper - 27) * (temper - 27)
++ + (time < 3.75m) * ({first_low} * (v(u) < 0) + {first_high} * (v(u) > 0))
 Bvr vr VSS v=0.8
+Bvbg vbg VSS v=1.2 * (1 + {vbg_vdd} * v(dv) + {vbg_temp} * (temper - 27))
+Brest rest VSS v=v(vr) + {rest0} * (time < 2.5m)
 Cp vc VSS 1n
 Bcharge VSS vc i=1n * {ramp} * (v(width) / 0.5m * v(run) * v(swhigh) * (v(age) < 1e-4)
-+ - min(v(age) / 1e-6, 1) * min(max((v(vc) - v(vr) - {bottom}) / 0.01, 0), 1)) - 1e-3 * (1 - v(run)) * (v(vc) - v(vr))
++ - min(v(age) / 1e-6, 1) * min(max((v(vc) - v(vr) - {bottom}) / 0.01, 0), 1)) - 1e-3 * (1 - v(run)) * (v(vc) - v(rest))
 
 * COMPARATOR
 * Linear over 10 us of the ramp around its trip, which lies lag after Vc crosses Vr.
