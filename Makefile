@@ -48,10 +48,12 @@ check-matching: signoff
 	@for kit in $(KITS); do $(PY) -m fieldsense.matching --kit $$kit build/signoff/channel_$$kit/report.json; done
 
 # The hand analysis of the channel against its block benches, simulated on the schematics at tt, and against the
-# transfer bench that signoff has just run at tt.
+# transfer, temperature and supply benches that signoff has just run at tt.
 check-hand: signoff
 	@for kit in $(KITS); do $(PY) -m fieldsense.hand --kit $$kit --config signoff/channel_$$kit.toml \
-	  --transfer build/signoff/channel_$$kit/spec/transfer/tt/run.log build/hand/$$kit; done
+	  --transfer build/signoff/channel_$$kit/spec/transfer/tt/run.log \
+	  --temperature build/signoff/channel_$$kit/spec/temperature/tt/run.log \
+	  --supply build/signoff/channel_$$kit/spec/supply/tt/run.log build/hand/$$kit; done
 
 test: unit check-rings signoff check-matching check-hand
 

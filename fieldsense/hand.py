@@ -111,12 +111,73 @@ def compare_transfer(kit, log):
     return line, ok
 
 
+# TEMPERATURE AND SUPPLY
+# Tpw = Tch (k/kms)(3 Vsen/VBG - 1) and FS = slope x 600 mV, so a relative change x of VBG moves Tpw at Vsen by
+# -(Vsen/600 mV) x of FS; R2/R1 cancels. The slope goes as 1/VBG.
+SHIFT_VSEN = 0.8             # V, where the temperature bench reads Tpw
+FULL_SCALE = sizing.SENSE[1] - sizing.SENSE[0]   # V of Vsen over the input range
+TEMPERATURE_POINTS = (27.0, -40.0, 125.0)   # C, in the bench's order
+SUPPLY_POINTS = (3.3, 2.7, 3.6)             # V, in the bench's order
+TEMPERATURE_NAMES = ("slope_27c_us_per_mv", "width_0_us", "width_1_us", "width_2_us", "vbg_0_v", "vbg_1_v", "vbg_2_v")
+SUPPLY_NAMES = ("slope_0_us_per_mv", "slope_1_us_per_mv", "slope_2_us_per_mv", "vbg_0_v", "vbg_1_v", "vbg_2_v")
+
+
+def vbg_changes(figures, path):
+    """vbg_i/vbg_0 - 1 at the points 1 and 2 of a bench."""
+    for index in range(3):
+        if not figures[f"vbg_{index}_v"] > 0:
+            raise HandError(f"{path}: vbg_{index}_v reads {figures[f'vbg_{index}_v']}")
+    return {index: figures[f"vbg_{index}_v"] / figures["vbg_0_v"] - 1 for index in (1, 2)}
+
+
+def larger_change(changes):
+    """The point, 1 or 2, where VBG moves further from the first; 1 at an exact tie."""
+    return 2 if abs(changes[2]) > abs(changes[1]) else 1
+
+
+def compare_temperature(log):
+    """The line of Tpw's shift at 0.8 V by hand from VBG against the temperature bench, at the temperature where VBG
+    moves more, and whether it differs."""
+    figures = printed(log, TEMPERATURE_NAMES)
+    changes = vbg_changes(figures, log)
+    point = larger_change(changes)
+    full_scale = abs(figures["slope_27c_us_per_mv"]) * FULL_SCALE * 1e3
+    if full_scale == 0:
+        raise HandError(f"{log}: slope_27c_us_per_mv reads 0")
+    measured = 100 * (figures[f"width_{point}_us"] - figures["width_0_us"]) / full_scale
+    expected = -100 * SHIFT_VSEN / FULL_SCALE * changes[point]
+    ok = agrees(measured, expected)
+    verdict = "agree" if ok else "DIFFER"
+    line = (f"temperature shift at {TEMPERATURE_POINTS[point]:g} C: {measured:.4g} % FS simulated, {expected:.4g} by "
+            f"hand, {verdict}")
+    return line, ok
+
+
+def compare_supply(log):
+    """The line of the slope's change by hand from VBG against the supply bench, at the supply where VBG moves more,
+    and whether it differs."""
+    figures = printed(log, SUPPLY_NAMES)
+    changes = vbg_changes(figures, log)
+    point = larger_change(changes)
+    if figures["slope_0_us_per_mv"] == 0:
+        raise HandError(f"{log}: slope_0_us_per_mv reads 0")
+    measured = 100 * (figures[f"slope_{point}_us_per_mv"] / figures["slope_0_us_per_mv"] - 1)
+    expected = 100 * (figures["vbg_0_v"] / figures[f"vbg_{point}_v"] - 1)
+    ok = agrees(measured, expected)
+    verdict = "agree" if ok else "DIFFER"
+    line = (f"supply slope change at {SUPPLY_POINTS[point]:g} V: {measured:.4g} % simulated, {expected:.4g} by hand, "
+            f"{verdict}")
+    return line, ok
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compares the hand analysis of the channel with its block benches "
                                                  "at tt.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--config", help="run the benches with signoff sim on this configuration first")
     parser.add_argument("--transfer", required=True, help="run.log of the transfer bench at tt")
+    parser.add_argument("--temperature", required=True, help="run.log of the temperature bench at tt")
+    parser.add_argument("--supply", required=True, help="run.log of the supply bench at tt")
     parser.add_argument("folder", help="the folder that holds signoff sim's --out folder of each bench")
     args = parser.parse_args(argv)
     try:
@@ -124,10 +185,13 @@ def main(argv=None):
         if args.config:
             run_benches(args.config, args.folder)
         lines, misses = compare(kit, args.folder)
-        line, ok = compare_transfer(kit, args.transfer)
-        lines.append(line)
-        if not ok:
-            misses.append("transfer_slope")
+        checks = (("transfer_slope", compare_transfer(kit, args.transfer)),
+                  ("temp_shift", compare_temperature(args.temperature)),
+                  ("supply_slope", compare_supply(args.supply)))
+        for name, (line, ok) in checks:
+            lines.append(line)
+            if not ok:
+                misses.append(name)
     except (tech.UnknownKit, HandError, sizing.Unreached) as error:
         print(f"HAND ERROR {args.kit}: {error}")
         return 1

@@ -9,6 +9,7 @@ from . import cells, sizing, tech
 FACTOR = 2.0     # a hand figure and its Monte Carlo must agree within this, either way
 MIRROR_ROWS = {"mirror_mc_10n": 10e-9, "mirror_mc_50n": 50e-9, "mirror_mc_70n": 70e-9}   # A in each unit
 RESISTOR_ROWS = {"res_mc_r2_r1": ("R2", "R1"), "res_mc_r3_r1": ("R3", "R1")}              # strings of each ratio
+SLOPE_ROW = "mc_slope"   # the channel's slope, against the root sum of squares of the mismatch budget
 
 
 class MatchingError(ValueError):
@@ -25,13 +26,16 @@ def hand_figures(kit):
     for row, (string, reference) in RESISTOR_ROWS.items():
         figures[row] = sizing.resistor_ratio_sigma(kit, resistor.w, resistor.l, cells.RES_STRINGS[string],
                                                    cells.RES_STRINGS[reference])
+    figures[SLOPE_ROW] = sizing.budget(kit)[1]
     return figures
 
 
 def agrees(measured, hand, factor=FACTOR):
-    """Whether a measured sigma lies within factor of the hand figure, either way."""
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (measured, hand)):
+    """Whether a measured sigma lies within factor of the hand figure, either way, with the same sign."""
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value != 0 for value in (measured, hand)):
         raise MatchingError(f"cannot compare {measured!r} with {hand!r}")
+    if hand < 0:
+        raise MatchingError(f"a hand sigma of {hand!r}")
     return hand / factor <= measured <= hand * factor
 
 
@@ -69,7 +73,7 @@ def main(argv=None):
             print(f"{row}: {measured[row]:.4%} measured, {figure:.4%} by hand, {'agree' if ok else 'DIFFER'}")
             if not ok:
                 misses.append(row)
-    except (tech.UnknownKit, MatchingError) as error:
+    except (tech.UnknownKit, MatchingError, sizing.Unreached) as error:
         print(f"MATCHING ERROR {args.kit}: {error}")
         return 1
     print(f"MATCHING {'FAIL ' + ' '.join(misses) if misses else 'PASS'} {kit.NAME}")

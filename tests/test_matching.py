@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from fieldsense import matching, sizing
+from fieldsense import matching, sizing, tech
 
 CASES = Path(__file__).parent / "cases" / "matching"
 
@@ -18,12 +18,14 @@ def report(tmp_path, figures):
 # AGREEMENT
 
 @pytest.mark.parametrize("measured, hand, expected", [
-    (0.5, 0.25, True), (0.5001, 0.25, False), (0.25, 0.5, True), (0.2499, 0.5, False), (0.3, 0.3, True)])
+    (0.5, 0.25, True), (0.5001, 0.25, False), (0.25, 0.5, True), (0.2499, 0.5, False), (0.3, 0.3, True),
+    (-0.3, 0.3, False)])
 def test_agreement_within_a_factor_of_two(measured, hand, expected):
     assert matching.agrees(measured, hand) is expected
 
 
-@pytest.mark.parametrize("measured, hand", [(0.0, 0.3), (0.3, 0.0), (-0.3, 0.3), (float("nan"), 0.3), ("0.3", 0.3), (None, 0.3)])
+@pytest.mark.parametrize("measured, hand", [(0.0, 0.3), (0.3, 0.0), (0.3, -0.3), (float("nan"), 0.3), ("0.3", 0.3),
+                                            (None, 0.3)])
 def test_agreement_refuses_a_missing_figure(measured, hand):
     with pytest.raises(matching.MatchingError):
         matching.agrees(measured, hand)
@@ -90,3 +92,39 @@ def test_resistor_sigma_by_hand(kit):
 def test_resistor_sigma_refuses_a_bad_size(kit, w, l, units, reference):
     with pytest.raises(ValueError):
         sizing.resistor_ratio_sigma(kit, w, l, units, reference)
+
+
+# SLOPE
+# The hand sigma of the slope is the root sum of squares of the budget's rows, a relative figure like sigma/mean:
+# on SKY130 0.434, 0.391, 0.195, 0.465 and 0.134 % give 0.783 %, which a measured 0.70 % meets.
+
+def test_slope_figure_is_the_budget_total(kit):
+    rows, total = sizing.budget(kit)
+    assert matching.hand_figures(kit)["mc_slope"] == pytest.approx(math.sqrt(sum(sigma ** 2 for _, sigma in rows)))
+    assert 0.005 < total < 0.01
+
+
+def test_slope_by_hand_at_one_point(tmp_path, capsys):
+    kit = tech.load("sky130")
+    figures = {**matching.hand_figures(kit), "mc_slope": 0.0070}
+    assert matching.main(["--kit", "sky130", str(report(tmp_path, figures))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "mc_slope: 0.7000% measured, 0.7826% by hand, agree" in lines
+    assert lines[-1] == "MATCHING PASS sky130"
+
+
+@pytest.mark.parametrize("scale", [2.02, 1 / 2.02, -1.0])
+def test_slope_past_a_factor_of_two_or_of_the_wrong_sign_differs(kit, tmp_path, capsys, scale):
+    hand = matching.hand_figures(kit)
+    figures = {**hand, "mc_slope": hand["mc_slope"] * scale}
+    assert matching.main(["--kit", kit.NAME, str(report(tmp_path, figures))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2].startswith("mc_slope:") and lines[-2].endswith("DIFFER")
+    assert lines[-1] == f"MATCHING FAIL mc_slope {kit.NAME}"
+
+
+@pytest.mark.parametrize("path", [CASES / "garbled_slope_report.json", CASES / "report_without_slope.json"])
+def test_report_with_a_garbled_or_missing_slope_fails(path, capsys):
+    assert matching.main(["--kit", "sky130", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1].startswith("MATCHING ERROR sky130:") and "PASS" not in out

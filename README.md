@@ -43,17 +43,20 @@ is written from netlists/.
 
 Our own rows hold the 30-sample Monte Carlo of `mirror_1to20` (benches/mirror_mc.sp) and `res_ratio`
 (benches/res_mc.sp) to the mismatch budget. After signoff, `make check-matching` compares each measured sigma in
-its report with the hand figure of fieldsense/sizing.py and prints `MATCHING FAIL` where they differ by more than a
-factor of 2 either way.
+its report with the hand figure of fieldsense/sizing.py, and the channel's `mc_slope` with the root sum of squares
+of the mismatch budget, and prints `MATCHING FAIL` where they differ by more than a factor of 2 either way, or in
+sign.
 
 ## Hand analysis
 
 `python -m fieldsense.sizing --kit <kit>` prints the channel's hand analysis: ratios, the bandgap core, every unit,
 the currents over temperature, the mismatch budget, the area and the cost of a conversion. The reference module and
 the V-I converter take every size from it. `make check-hand` runs the `ref_dc` and `vi_dc` benches on the
-schematics at tt, reads the transfer bench's tt run from the signoff run before it, and prints `HAND FAIL` where
-VBG, Ims, Ios, Isen, Icp, the slope of Icp or of the transfer, or the Vc swing differs from the hand figure by more
-than a factor of 2 either way, or in sign.
+schematics at tt, reads the transfer, temperature and supply benches' tt runs from the signoff run before it, and
+prints `HAND FAIL` where VBG, Ims, Ios, Isen, Icp, the slope of Icp or of the transfer, or the Vc swing differs from
+the hand figure by more than a factor of 2 either way, or in sign. The same holds for the shift of Tpw at 0.8 V over
+temperature and for the slope's change over supply, each worked by hand from the bench's own VBG at the point where
+VBG moves more: Tpw moves by -0.8/0.6 % FS per % of VBG, and the slope goes as 1/VBG.
 
 ## Channel benches
 
