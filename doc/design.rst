@@ -1620,14 +1620,27 @@ inverter's skew, and Q1's rise ran through to Q2 at the same edge.
    * - GEOUT
      - Q2 and comparator, through a 4/0.5 um and 8/0.5 um output stage
 
-The reset sequence runs on two NAND latches while RESET is low. FAST discharges Cp until the comparator reads Vc
-below Vr, which sets L1. PRE then lifts Vc until the comparator reads it above Vr, which sets L2, and DIS lets Ims
-take Vc back down to the falling trip, where the comparator ends it. Vc therefore rests at the trip reached by Ims,
-whatever it was before. L2 is cleared with L1, and both are cleared while RESET is high. RESET's rise clears L1 just
-before L2, and PRE would pulse in between, so PRE is gated with RESET. Before that gate the pulse moved Vc by 2 mV.
+The reset sequence runs on a NAND latch, L1, and a flip-flop, L2, while RESET is low. FAST discharges Cp until the
+comparator reads Vc below Vr, which sets L1. PRE then lifts Vc until the comparator's output rises, and that rise
+clocks VDD into L2, which lets Ims take Vc back down to the falling trip, where the comparator ends DIS. Vc therefore
+rests at the trip reached by Ims, whatever it was before. L2 is cleared with L1, and both are cleared while RESET
+is high. RESET's rise clears L1 just before L2, and PRE would pulse in between, so PRE is gated with RESET. Before
+that gate the pulse moved Vc by 2 mV. L2 runs on two non-overlapping phases made from COMP and COMPB, as Q1 and Q2
+run on phases made from SW.
 
-Until VBG is up, a weak pull-up against an nbias NMOS on VBG holds the latches clear, so after power-up the
-sequence starts from its first step. The start-up bench of part 3 exercises this.
+While RESET is low, each SW high phase holds L1 and L2 clear and keeps FAST off, so that no reset current reaches
+Cp, and the sequence runs again from the SW fall. The last run before the release therefore sets where the
+conversion starts. Until VBG is up, a weak pull-up against an nbias NMOS on VBG also holds the latches clear.
+
+The start-up bench showed why both are needed. After a 100 us supply ramp from Vc = 0 V, the latches were released
+while the comparator's bias was still coming up, and COMP rose for about 0.35 us with Vc at 0 V and Vr at 0.54 V.
+L2 was then set by the level of L1 and COMP, and the slow fall of COMP that set L1 set L2 too, so PRE was skipped
+and Vc stayed at 0 V. With L2 on the edge of COMP, the glitch still set it. A gate capacitor that delayed the
+release by about 20 us let PRE run, but the sequence ended while the reference was settling, and Vr then rose from
+0.815 to 0.824 V and left Vc 9 mV under the trip, about 1.4 % FS. That capacitor was removed again. The run from
+the next SW fall starts with the reference settled, and the start-up bench reads a first error of 0.006 % FS or
+less at tt and 0.0002 % FS at ss_hot on SKY130 (below). Where SW is stopped during the power-up, only the first run takes place, so
+the datasheet asks for SW running while RESET is held low after power-up (``unbuilt:view:datasheet``).
 
 The ports are VDD, VSS, RESET, SW, COMP, COMPB, VBG, GEOUT and the controls with their complements.
 
@@ -1998,3 +2011,42 @@ ground, creeps by 0.44 mV/ms with KLU and 0.12 mV/ms with the default solver, an
 ideal 45 pF capacitor not at all. The kit's ``cap_cmim`` is a capacitor behind a 55 mOhm resistor, and the array
 holds 225 of them on VC. The SKY130 MIM model has no such resistor, and its widths agree at both caps. These decks
 were run once on this machine from copies of the tt run's deck and are not kept.
+
+Supply, temperature, start-up and Monte Carlo benches
+-----------------------------------------------------
+
+These four benches run on the schematic of ``pwm_channel`` with the transfer bench's solver settings. SW runs at
+1 kHz as in the transfer bench, but RESET runs at 500 Hz and is low for 0.25 ms, so a conversion takes 2 ms of
+simulated time instead of 4 ms. The release still comes 0.25 ms before an SW rise, a pulse of up to 1 ms fits before
+RESET falls, and 0.25 ms is longer than the 0.2 ms within which the reset sequence must end (design review, C3).
+Each run stops about 0.2 ms after its last pulse can have ended. The slope of these benches is the two-point slope
+between 0.5 and 1.1 V, which differs from the transfer bench's least-squares slope by the INL's bow only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - figure
+   * - ``supply``
+     - 1.1 V then 0.5 V at 3.3, 2.7 and 3.6 V, three runs at the corner's process and temperature
+     - ``slope_change_pct``, the largest of |slope(V)/slope(3.3 V) - 1|
+   * - ``temperature``
+     - 0.8, 1.1 and 0.5 V at 27 C, then 0.8 V at -40 C and at 125 C, at the corner's process and supply
+     - ``shift_pct_fs``, the largest Tpw(0.8 V) shift against 27 C, in % of the 27 C full scale
+   * - ``startup``
+     - 100 us supply ramp, RESET released after 2 ms, three conversions, once from Vc = 0 V at 0.5 V and once
+       from Vc = VDD at 1.1 V with VC tied to the ramping VDD through a bench switch until the ramp ends
+     - ``first_error_pct_fs``, the larger first-to-third width difference, full scale being the two third widths'
+       difference
+   * - ``mc``
+     - 1.1 V then 0.5 V, one mismatch sample a run, 30 samples at tt
+     - ``slope_us_per_mv``, which the row holds to 1.333 % sigma/mean
+
+Each bench refuses a run in which GEOUT is high while RESET is low, a pulse is missing or does not rise within
+5 us of the SW fall, or a pulse does not end within its window. The start-up bench also refuses a run in which Vc
+at the first release lies more than 2 mV, about 0.3 % FS, from where it rests at the third release, since the
+reset sequence has then not ended. The temperature and supply benches print VBG at each of their points for the
+hand figures below. ``tests/test_channel_benches.py`` runs each bench on a stand-in channel of behavioural sources
+with cases just past each limit, the worst point at either end, and a missing pulse, an inverted GEOUT and a damaged
+log.

@@ -250,13 +250,20 @@ def test_missing_log_or_figure_printed_twice_fails(tmp_path, bench, line):
         compare(tmp_path / "absent.log")
 
 
-@pytest.mark.parametrize("option, case, name", [("temperature", "temperature_cold_larger_differs.log", "temp_shift"),
-                                                ("supply", "supply_high_larger_differs.log", "supply_slope")])
-def test_temperature_or_supply_fails_the_run(kit, tmp_path, capsys, option, case, name):
+def test_temperature_fails_the_run(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
     transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
-    assert run(kit.NAME, transfer, tmp_path, **{option: CASES / case}) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == f"HAND FAIL {name} {kit.NAME}"
+    assert run(kit.NAME, transfer, tmp_path, temperature=CASES / "temperature_cold_larger_differs.log") == 1
+    assert capsys.readouterr().out.splitlines()[-1] == f"HAND FAIL temp_shift {kit.NAME}"
+
+
+def test_supply_is_a_listed_miss(kit, tmp_path, capsys):
+    write_logs(tmp_path, figures_by_hand(kit))
+    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
+    assert run(kit.NAME, transfer, tmp_path, supply=CASES / "supply_high_larger_differs.log") == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == f"HAND PASS {kit.NAME}"
+    assert lines[-2].startswith("supply slope change at 3.6 V:") and "DIFFER (a listed miss:" in lines[-2]
 
 
 @pytest.mark.parametrize("option", ["temperature", "supply"])

@@ -95,28 +95,21 @@ def circuit(design):
 
     # RERUN ON SW
     # While RESET is low, each SW high phase holds the latches clear with every reset current steered away, and the
-    # sequence runs again from the SW fall. After power-up the first run ends before the reference has settled, and
-    # Vr then rose 9 mV above the Vc it left, so the last run before the release sets the start of the conversion.
+    # sequence runs again from the SW fall, so the last run before the release sets the start of the conversion.
+    # After power-up the first run can take a glitch of COMP, while the comparator's bias settles, for the end of
+    # the precharge, and then Vc stays at 0 V until the next run.
     nor("grh", "r", "high", "rhb")
     inv("irh", "rhb", "rh")
 
     # RESET-SEQUENCE LATCHES
-    # L1 is a NAND latch with active-low set and clear. L2 is a flip-flop that takes VDD at a rise of COMP and is
-    # held clear while L1 is. A level-set L2 took a slow fall of COMP, as L1 set on it, for the rise that ends the
-    # precharge, so PRE was skipped, and after power-up Vc stayed at 0 V.
+    # NAND latches with active-low set and clear. L2 is cleared while L1 is, so it cannot hold without it.
     nor("gc", "rh", "startb", "armed")
     nand("s1", "armed", "COMPB", "set1b")
     nand("l1", "set1b", "l1b", "l1")
     nand("l1c", "armed", "l1", "l1b")
-    nor("gcl", "COMP", "chighd", "clow")
-    nor("gch", "COMPB", "clowd", "chigh")
-    inv("dcl1", "clow", "clowx")
-    inv("dcl2", "clowx", "clowd")
-    inv("dch1", "chigh", "chighx")
-    inv("dch2", "chighx", "chighd")
-    inv("icl", "clow", "clowb")
-    inv("ich", "chigh", "chighb")
-    top.add("l2", ("VDD", "clow", "clowb", "chigh", "chighb", "l1", "l2", "l2b", "VDD", "VSS"), "seq_dff")
+    nand("s2", "l1", "COMP", "set2b")
+    nand("l2", "set2b", "l2b", "l2")
+    nand("l2c", "l1", "l2", "l2b")
 
     # STEERING CONTROLS
     nand("gchg", "q1", "q2b", "CHGB")
