@@ -1,6 +1,6 @@
 channel supply: two-point slope at 2.7, 3.3 and 3.6 V, at the corner's process and temperature
 
-.param supply=3.3
+.param supply={vdd}
 Vdd vdd 0 {supply}
 Vss vss 0 0
 xdut vdd vss vsen reset sw geout pwm_channel
@@ -29,10 +29,36 @@ let supplies = vector(3)
 let supplies[0] = 3.3
 let supplies[1] = 2.7
 let supplies[2] = 3.6
+
+* ORDER OF RUNS
+* The corner's own supply, one of the three, runs first as parsed, and the other two follow by alterparam.
+let corner = @vdd[dc]
+let first = -1
 foreach s 0 1 2
+  if abs(supplies[$s] - corner) < 0.01
+    let first = $s
+  end
+end
+if first < 0
+  echo "the corner's supply of $&corner V is none of 2.7, 3.3 and 3.6 V, so the supply bench prints no figure"
+  quit 1
+end
+if first = 0
+  set order = ( 0 1 2 )
+end
+if first = 1
+  set order = ( 1 0 2 )
+end
+if first = 2
+  set order = ( 2 0 1 )
+end
+
+foreach s $order
   let level = supplies[$s]
-  alterparam supply = $&level
-  reset
+  if $s <> first
+    alterparam supply = $&level
+    reset
+  end
   tran 10n 3.3m 0 2u
   let stop = time[length(time) - 1]
   let half = v(vdd)[0] / 2
@@ -111,7 +137,7 @@ let slope_change_pct = 100 * vecmax(changes)
 echo "slope_change_pct = $&slope_change_pct"
 
 * SLOPES, END POINTS AND VBG
-* Runs 0, 1 and 2 are at 3.3, 2.7 and 3.6 V, and VBG is its mean over the SW high time at 1.1 V.
+* Figures 0, 1 and 2 are at 3.3, 2.7 and 3.6 V, and VBG is its mean over the SW high time at 1.1 V.
 echo "slope_0_us_per_mv = $slope_0"
 echo "width_low_0_us = $low_0"
 echo "width_high_0_us = $high_0"

@@ -286,3 +286,17 @@ def test_vbg_by_temperature_and_supply(tmp_path):
     found = passed(tmp_path, "supply", ("vbg_0_v", "vbg_1_v", "vbg_2_v"), vbg_vdd=1e-3)
     assert found == pytest.approx({"vbg_0_v": 1.2, "vbg_1_v": 1.2 * (1 - 6e-4), "vbg_2_v": 1.2 * (1 + 3e-4)},
                                   rel=1e-5)
+
+
+@pytest.mark.parametrize("corner", [2.7, 3.6])
+def test_supply_from_other_corners(tmp_path, corner):
+    # The corner's own supply runs first, and the figures stay in the order 3.3, 2.7 and 3.6 V.
+    b = SUPPLY_ORDERS["low"]["slope_vdd2"]
+    code, log = run(tmp_path, "supply", vdd=corner, **SUPPLY_ORDERS["low"])
+    assert code == 0, log[-2000:]
+    assert figures(log, "slope_change_pct", "slope_1_us_per_mv", "slope_2_us_per_mv") == pytest.approx(
+        {"slope_change_pct": 1.01, "slope_1_us_per_mv": 1 + 0.36 * b, "slope_2_us_per_mv": 1 + 0.09 * b}, rel=1e-3)
+
+
+def test_supply_off_the_three_points_fails(tmp_path):
+    assert_fails(tmp_path, "supply", SUPPLY, "the corner's supply of 3 V is none of", vdd=3.0)
