@@ -23,8 +23,10 @@ First review
      - serious
      - RESET low runs a reset sequence: fast discharge above the threshold, precharge past the rising threshold,
        then Ims to the falling trip.
-     - Not built yet. The startup bench, from Vc = 0 V and from Vc = VDD, is held by
-       ``channel_sky130:spec:startup*``.
+     - ``benches/startup.sp``, from Vc = 0 V at 0.5 V and from Vc = VDD at 1.1 V after a 100 us supply ramp, at
+       every corner in both kits (``doc/design.rst``, Channel rows by corner). The bench found that the first run
+       of the sequence after power-up is not enough (S1 below), and the sequence now runs again from each SW fall
+       while RESET is low.
    * - R2
      - A sequencer whose two bits are MS1 and MS2 cannot tell the first SW rise after RESET from the second.
      - serious
@@ -70,15 +72,18 @@ First review
        seeds.
      - serious
      - The design is budgeted to 1.0 % at 1 sigma.
-     - In part. The library's mismatch rows are sized with room for the scatter: the mirror unit to 0.45 % at its
-       least current against the 0.5 % row. The channel's own row is held by ``channel_sky130:spec:mc_slope*``.
+     - The library's mismatch rows are sized with room for the scatter: the mirror unit to 0.45 % at its least
+       current against the 0.5 % row. The channel's slope is budgeted to 0.783 % (SKY130) and 0.771 % (SG13G2) by
+       hand, and ``benches/mc.sp`` measures its 30-sample sigma/mean at tt against the 1.333 % row (``doc/design.rst``,
+       Channel rows by corner). ``make check-matching`` holds it to the hand figure within a factor of 2.
    * - R8
      - At a 0.1 us step cap, 410 conversions take 5.8 h on two cores.
      - serious
      - Benches use a 1 to 2 us step cap with error control, and one conversion must cost 6 s or less.
-     - In part. The cost per simulated ms of the extracted mirror is measured (``benches/mirror_cost.sp``), and the
-       channel's cost is estimated from it (finding C5 below). The schematic channel's cost, measured with the
-       transfer bench, is several times the 6 s (P2 below).
+     - Not met. The cost per simulated ms of the extracted mirror is measured (``benches/mirror_cost.sp``), and
+       the channel's cost is measured with its benches on the schematic, several times the 6 s (P2 below). The
+       part-3 benches run RESET at 500 Hz to halve a conversion's simulated time, and ``doc/design.rst`` (Time of
+       make test) gives the CI time measured here and the estimate on 2 cores, which exceeds the 60 minutes.
    * - R9
      - The benches hold 19 or more conversions per corner, not 15.
      - minor
@@ -115,7 +120,8 @@ holds the case until then.
      - The startup bench holds VC at the ramping VDD node (not at a fixed 3.3 V source, which would forward-bias the
        same junctions) through a bench switch during the supply ramp, opens it after the ramp with RESET still low,
        and checks that Vc starts at VDD. RESET low starts the reset sequence as a level, not on an edge.
-     - ``channel_sky130:spec:startup*``
+     - Covered by ``benches/startup.sp``, whose second run ties VC to the ramping VDD through a bench switch that
+       opens at the end of the ramp. ``tests/test_channel_benches.py`` runs it on the stand-in channel.
    * - 2
      - A RESET made by dividing SW by four rises with an SW rise, which Q1 misses. The charge then runs one SW
        period late, RESET falls 500 us after it ends, and every input above 0.9 V reads the same 500 us pulse.
@@ -169,9 +175,11 @@ The others bind parts not built yet.
    * - C3
      - No port rule bounds the RESET low time. From Vc = VDD at ss, 3.6 V and high passives, the fast discharge
        alone takes about 162 us.
-     - The datasheet states RESET low of at least 0.2 ms, and the startup bench reports that Vc reached the
-       falling trip before RESET rose.
-     - Not built yet: ``unbuilt:view:datasheet`` and ``channel_sky130:spec:startup*``.
+     - The datasheet states RESET low of at least 0.2 ms, and the startup bench refuses a run in which Vc at the
+       first release lies more than 2 mV from its rest at the third. The supply, temperature, startup and mc
+       benches hold RESET low for 0.25 ms.
+     - ``benches/startup.sp`` at every corner in both kits; the datasheet is not built yet
+       (``unbuilt:view:datasheet``).
    * - C4
      - With three points at a crossing, an error at 1.1 V alone reads as a third of itself in the INL, against
        15/28 with the seven CI points.
@@ -457,9 +465,11 @@ transfer bench. Each is fixed in the design or the bench, except P2, which binds
      - One conversion on the schematic costs 66 s on SKY130 and 134 s on SG13G2 at their slowest corners,
        against the 6 s of R8. The channel holds 928 devices, and gear with a tight truncation tolerance takes
        about 4,500 time points a conversion where the ramps alone need 2,000.
-     - Not fixed. Part 3 adds about 135 conversions a kit (supply, temperature, start-up and Monte Carlo). No
-       looser option held the widths, and the 2 us cap alone would still cost about 11 s (SKY130) and 19 s
-       (SG13G2) a conversion, so fewer conversions, a longer cap or fewer devices must bring the cost down.
+     - Not fixed. No looser option held the widths, and the 2 us cap alone would still cost about 11 s (SKY130)
+       and 19 s (SG13G2) a conversion, so fewer conversions, a longer cap or fewer devices must bring the cost
+       down. The part-3 benches run RESET at 500 Hz and stop 0.2 ms after their last pulse, which takes a
+       two-point run from 8 ms to 3.3 ms of simulated time, but make test still exceeds 60 minutes on 2 cores by
+       estimate.
      - ``doc/design.rst`` (Cost of a conversion on the schematic, and Levers tried on the transfer bench), and the
        CI time of each run.
    * - P3
@@ -487,8 +497,8 @@ transfer bench. Each is fixed in the design or the bench, except P2, which binds
        high gain at DC.
      - The channel benches solve with gear, trtol=1 and reltol=1e-4, and start with Vc set above Vr, from where
        the reset sequence always ends at the falling trip.
-     - ``benches/transfer.sp`` and ``benches/comparator.sp`` complete at every corner in both kits. The start
-       from Vc at 0 V and at VDD comes with the start-up bench of part 3 (``channel_sky130:spec:startup*``).
+     - ``benches/transfer.sp`` and ``benches/comparator.sp`` complete at every corner in both kits.
+       ``benches/startup.sp`` starts from Vc at 0 V and at VDD with the supply at 0 V (S2 below for SG13G2).
    * - P8
      - On SG13G2 the transfer widths at the 2 us cap differ from a 0.1 us run by up to 0.21 us at tt, against the
        0.05 us of the architecture. Vc creeps at rest by 0.27 to 0.59 mV/ms in simulation, which moves the start
@@ -499,3 +509,169 @@ transfer bench. Each is fixed in the design or the bench, except P2, which binds
        is still to be found.
      - ``doc/design.rst`` (Widths at the 2 us and 0.1 us caps), once outside CI, and
        ``channel_sg13g2:spec:inl``.
+
+Review of the channel
+---------------------
+
+The channel of commit e3f32f4 was reviewed by working cases at limits and mode changes through its schematic with
+ngspice, from the locked limits and the architecture alone. The review's decks are not kept in the repository. Full
+scale is the transfer slope times 600 mV, 583 to 586 us on SKY130 and 606 us on SG13G2 at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - #
+     - case
+     - severity
+     - fix and cover
+   * - K1
+     - From Vc = 0 V after a 100 us supply ramp, the comparator's output is high before its bias is up, L1 and L2
+       are both set while Vc is about 2 mV, PRE never runs, and the first conversion has no pulse (SKY130 tt,
+       ss_hot, ff_hot).
+     - serious
+     - Fixed: the sequence runs again from each SW fall while RESET is low (S1). ``benches/startup.sp`` at every
+       corner in both kits.
+   * - K2
+     - After power-up the sequence ends while the reference is still settling, and Vr then rises above the Vc it
+       left: -1.65 % FS at SKY130 ff_cold and -3.21 % FS at SG13G2 tt on the first conversion.
+     - serious
+     - Fixed as K1. ``benches/startup.sp`` at every corner in both kits.
+   * - K3
+     - A supply step of 3.3 to 2.7 V while RESET is low, after the sequence has ended, moves Vr down for tens of
+       microseconds. DIS follows COMP, so Vc follows Vr down and stays there: -1.59 % FS at SKY130 tt, -2.31 % FS
+       at ss, -40 C, and -2.06 % FS at SG13G2 tt on the next conversion, which recovers after it.
+     - serious
+     - In part. A later SW fall while RESET is low now runs the sequence again and removes the error; a step after
+       the last SW fall before the release still leaves it. No locked row holds a supply step, and no bench
+       runs this case since the rerun was added.
+   * - K4
+     - A Vsen step of 0.5 to 1.1 V in 5 us while RESET is low leaves Vc 0.5 us low (-0.089 % FS, SKY130 ss_cold).
+     - minor
+     - The transfer bench changes Vsen 1 ms into its RESET low phase, and the SW fall 0.75 ms later reruns the
+       sequence. Not run again since the rerun was added.
+   * - K5
+     - A dip to 2.5 V, below the supply range, for 50 us during a conversion: at most -0.197 % FS (SKY130 ss,
+       -40 C, 3.3 V); the next conversion recovers.
+     - minor
+     - No fix. Outside the locked supply range.
+   * - K6
+     - Vc creeps upward at rest, so a width depends slightly on the RESET low time: +0.13 us after 3.4 ms of RESET
+       low at SKY130 ss_cold, 0.39 mV in 2 ms at ff_hot.
+     - minor
+     - No fix. The benches release RESET at fixed times; SG13G2's creep is P8.
+   * - K7
+     - Above 1.1 V the charge mirror runs out of headroom at 2.7 V: 1.4 V reads 57.8 us short and 1.65 V 275 us
+       short at SKY130 ss_cold.
+     - minor
+     - No fix. The port range ends at 1.1 V; the datasheet is to state it (``unbuilt:view:datasheet``).
+   * - K8
+     - RESET falling during the charge and during the discharge.
+     - none found
+     - GEOUT falls 8.3 ns after RESET, the sequence ends within 28.6 us, and the next width is within 0.13 us
+       (SKY130 ss_cold).
+   * - K9
+     - SW stopped high or low for several RESET periods.
+     - none found
+     - The first conversion after SW resumes is within 0.03 us (SKY130 ff_cold and ff_hot).
+   * - K10
+     - Power-up with RESET high, and Vsen at 0.3 V.
+     - none found
+     - No pulse until the first RESET low, then the right width (SKY130 tt, ss_cold).
+
+The review did not run the SG13G2 cases of RESET falling mid-conversion and of SW stopped, nor the supply,
+temperature and Monte Carlo benches, nor a start at the SG13G2 cold corners, which stopped in the supply ramp with
+a time step too small in the core's PNP.
+
+Found while building part 3
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - S1
+     - The startup bench from Vc = 0 V refused the run at every SKY130 corner tried, as in K1 and K2. An L2
+       clocked by the rise of COMP still took the glitch. It also let PRE run on where the operating point left
+       L1 set with COMP already high, which lifted Vc to VDD in the supply bench, so it was dropped.
+     - L2 stays a latch. While RESET is low, each SW high phase holds L1 and L2 clear with FAST off, and the
+       sequence runs again from the SW fall, so the last run before the release starts the conversion. After
+       power-up, SW must run while RESET is held low (``unbuilt:view:datasheet``).
+     - ``benches/startup.sp`` at every corner in both kits, and ``benches/transfer.sp``, whose RESET low phases
+       hold two SW high phases each.
+   * - S2
+     - On SG13G2 the startup bench's run from Vc = VDD stops at tt about 21 us into the supply ramp with a time
+       step too small in the core's PNP. Of reltol 2e-4, gmin 1e-11 or 1e-15, itl4 50 or 100, maxord 2 and rshunt,
+       each lets some corners through the first 0.3 ms and stops others, so none was taken.
+     - Not fixed.
+     - ``channel_sg13g2:spec:startup*``, with the corners where the bench gives no figure.
+   * - S4
+     - On SG13G2 at ss_cold, the temperature bench's first run, at 27 C with the corner's ss process, 2.7 V and
+       high passives, stops at its operating point with a time step too small in the core's PNP, with Vc set to
+       0.9 or 1.2 V, and with or without a reset after the temperature is set. The transfer bench's operating
+       point at the same corner, at -40 C, converges.
+     - Not fixed.
+     - ``channel_sg13g2:spec:temp_shift*``, with ss_cold giving no figure.
+   * - S3
+     - The slope's change over supply by hand from VBG's line regulation alone misses the supply bench: +0.057 %
+       at 2.7 V against +0.009 % simulated at SKY130 tt, because the mirrors and the V-I converter follow VDD too.
+     - Listed as a miss of the hand analysis; ``make check-hand`` prints it without failing.
+     - ``fieldsense/hand.py`` (LISTED) and ``tests/test_hand.py``.
+
+Review of the change to the sequencer
+-------------------------------------
+
+The change of S1 was reviewed as a change of the plan, from the locked limits, the architecture and the change,
+with ngspice at SKY130 tt only. It reviewed the change with L2 clocked by COMP, which S1 then dropped; its cases of
+the rerun hold for the latch as well, and the one of the flip-flop (D3) is the glitch that S1 names. The review's
+decks are not kept in the repository. Full scale is 600 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - #
+     - case
+     - severity
+     - fix and cover
+   * - D1
+     - RESET released within a few microseconds of an SW fall cuts the rerun while Ims is still discharging:
+       +0.556 % FS at 0.5 us and +0.140 % FS at 3 us after the fall, 0 from 5 us on. After a charge cut by RESET,
+       the rerun ends 20 to 25 us after the SW fall, and a release 20 us after it reads +0.27 % FS.
+     - minor
+     - The datasheet is to ask for the release at least 50 us after the last SW fall (``unbuilt:view:datasheet``).
+       Every bench releases 0.25 ms after an SW fall.
+   * - D2
+     - A RESET low phase that lies wholly inside an SW high phase does nothing, so Cp is not reset: after power-up
+       with SW stopped high, no pulse from Vc = 0 V and a pulse cut at 1750 us from Vc = VDD.
+     - serious
+     - Not fixed in the circuit. The datasheet is to ask for SW running and at least 0.2 ms of SW low before the
+       release, which the benches keep (``unbuilt:view:datasheet``).
+   * - D3
+     - After power-up with SW stopped low, a false COMP high of 0.13 us at VDD = 1.49 V sets L2, so PRE (or FAST
+       from Vc = VDD) is skipped: no pulse from 0 V, +44.5 % FS from VDD. The design before the change does the
+       same.
+     - serious
+     - Only the rerun from an SW fall repairs it, as in S1; the datasheet is to ask for SW running while RESET is
+       held low after power-up. ``benches/startup.sp`` runs SW from the start.
+   * - D4
+     - RESET falling 5 us before an SW rise during a discharge and low for 250 us: FAST runs for 5 us before the
+       SW high phase stops it, and the next width reads +12.2 % FS. Falling 20 us before the rise, the sequence
+       ends in time (+0.011 % FS).
+     - serious
+     - As D2: the release must follow at least 0.2 ms of SW low.
+   * - D5
+     - RESET falling 100 us into a discharge, or during a charge with the release 250 us after the SW fall.
+     - none found
+     - The next conversion starts 0.39 mV under Vr, at the trip.
+   * - D6
+     - COMP rising within 20 ns of an SW rise, slow COMP edges, and COMP chatter of 5 to 200 mV at 1 MHz.
+     - none found
+     - Pulses on L2 and DIS end within 2.1 ns, and L2 sets once and holds.
+
+The review ran no corner but tt, nothing on SG13G2, no supply ramp but 100 us, and none of the channel's benches
+with the new sequencer beyond the start-up bench's log.

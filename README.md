@@ -56,15 +56,21 @@ schematics at tt, reads the transfer, temperature and supply benches' tt runs fr
 prints `HAND FAIL` where VBG, Ims, Ios, Isen, Icp, the slope of Icp or of the transfer, or the Vc swing differs from
 the hand figure by more than a factor of 2 either way, or in sign. The same holds for the shift of Tpw at 0.8 V over
 temperature and for the slope's change over supply, each worked by hand from the bench's own VBG at the point where
-VBG moves more: Tpw moves by -0.8/0.6 % FS per % of VBG, and the slope goes as 1/VBG.
+VBG moves more: Tpw moves by -0.8/0.6 % FS per % of VBG, and the slope goes as 1/VBG. The supply comparison is a
+listed miss, printed with its verdict but not failing the run, because the mirrors and the V-I converter follow VDD
+as well as VBG.
 
 ## Channel benches
 
-Two benches run on the schematic of `pwm_channel` at every corner, read by the specification's rows. `transfer`
-converts Vsen at seven points from 0.5 to 1.1 V and prints the least-squares slope, the INL, the supply current and
-the start delay; it prints nothing where GEOUT is high in reset or a pulse does not start within 5 us of the SW
-fall. `comparator` gives the delay from Vc crossing Vr to the GEOUT fall. `comparator_step` is a study of the
-comparator alone at 1 mV overdrive. tests/test_channel_benches.py runs the two measured decks on an ideal stand-in.
+Six benches run on the schematic of `pwm_channel`, read by the specification's rows. `transfer` converts Vsen at
+seven points from 0.5 to 1.1 V and prints the least-squares slope, the INL, the supply current and the start delay;
+it prints nothing where GEOUT is high in reset or a pulse does not start within 5 us of the SW fall. `comparator`
+gives the delay from Vc crossing Vr to the GEOUT fall. `supply` gives the change of the two-point slope at 2.7 and
+3.6 V against 3.3 V, `temperature` the shift of the width at 0.8 V at -40 and 125 C against 27 C, `startup` the
+first conversion's error after a 100 us supply ramp from Vc at 0 V and at VDD, and `mc` the two-point slope of one
+mismatch sample, which signoff draws 30 times at tt. These four run RESET at 500 Hz, low for 0.25 ms, to halve the
+cost of a conversion. `comparator_step` is a study of the comparator alone at 1 mV overdrive.
+tests/test_channel_benches.py runs the measured decks on an ideal stand-in.
 
 ## Studies
 
