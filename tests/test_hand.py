@@ -5,8 +5,8 @@ import pytest
 from fieldsense import hand, sizing, tech
 
 CASES = Path(__file__).parent / "cases" / "hand"
-TEMPERATURE = CASES / "temperature_tt.log"
-SUPPLY = CASES / "supply_tt.log"
+TEMPERATURE = CASES / "temperature_tt.txt"
+SUPPLY = CASES / "supply_tt.txt"
 
 
 def write_logs(folder, figures):
@@ -211,14 +211,14 @@ def test_past_a_factor_of_two_or_of_the_wrong_sign_differs(tmp_path, bench, figu
 
 # In each case the point where VBG moves less gives the opposite verdict.
 @pytest.mark.parametrize("case, point, ok", [
-    ("temperature_cold_larger_agrees.log", "temperature shift at -40 C:", True),
-    ("temperature_cold_larger_differs.log", "temperature shift at -40 C:", False),
-    ("temperature_hot_larger_agrees.log", "temperature shift at 125 C:", True),
-    ("temperature_hot_larger_differs.log", "temperature shift at 125 C:", False),
-    ("supply_low_larger_agrees.log", "supply slope change at 2.7 V:", True),
-    ("supply_low_larger_differs.log", "supply slope change at 2.7 V:", False),
-    ("supply_high_larger_agrees.log", "supply slope change at 3.6 V:", True),
-    ("supply_high_larger_differs.log", "supply slope change at 3.6 V:", False),
+    ("temperature_cold_larger_agrees.txt", "temperature shift at -40 C:", True),
+    ("temperature_cold_larger_differs.txt", "temperature shift at -40 C:", False),
+    ("temperature_hot_larger_agrees.txt", "temperature shift at 125 C:", True),
+    ("temperature_hot_larger_differs.txt", "temperature shift at 125 C:", False),
+    ("supply_low_larger_agrees.txt", "supply slope change at 2.7 V:", True),
+    ("supply_low_larger_differs.txt", "supply slope change at 2.7 V:", False),
+    ("supply_high_larger_agrees.txt", "supply slope change at 3.6 V:", True),
+    ("supply_high_larger_differs.txt", "supply slope change at 3.6 V:", False),
 ])
 def test_compared_where_vbg_moves_more(case, point, ok):
     compare = hand.compare_temperature if case.startswith("temperature") else hand.compare_supply
@@ -253,14 +253,14 @@ def test_missing_log_or_figure_printed_twice_fails(tmp_path, bench, line):
 def test_temperature_fails_the_run(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
     transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
-    assert run(kit.NAME, transfer, tmp_path, temperature=CASES / "temperature_cold_larger_differs.log") == 1
+    assert run(kit.NAME, transfer, tmp_path, temperature=CASES / "temperature_cold_larger_differs.txt") == 1
     assert capsys.readouterr().out.splitlines()[-1] == f"HAND FAIL temp_shift {kit.NAME}"
 
 
 def test_supply_is_a_listed_miss(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
     transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
-    assert run(kit.NAME, transfer, tmp_path, supply=CASES / "supply_high_larger_differs.log") == 0
+    assert run(kit.NAME, transfer, tmp_path, supply=CASES / "supply_high_larger_differs.txt") == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == f"HAND PASS {kit.NAME}"
     assert lines[-2].startswith("supply slope change at 3.6 V:") and "DIFFER (a listed miss:" in lines[-2]
