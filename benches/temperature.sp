@@ -1,6 +1,10 @@
 channel temperature: Tpw at 0.8 V at -40, 27 and 125 C, at the corner's process and supply
 
-Vdd vdd 0 {vdd}
+* SUPPLY
+* Each run's operating point is solved at 3.3 V, and the supply moves to the corner's own in the first 50 us, 0.2 ms
+* before the first release. At 2.7 V with SG13G2's ss process, ngspice finds no operating point of the channel
+* between 20 and 40 C, while it converges at 3.3 V and along a temperature sweep from -40 C (design review, S4).
+Vdd vdd 0 pwl(0 3.3 50u {vdd})
 Vss vss 0 0
 xdut vdd vss vsen reset sw geout pwm_channel
 Cload geout vss 1p
@@ -40,7 +44,7 @@ foreach run 0 1 2
     let stop = 5.3e-3
   end
   tran 10n $&stop 0 2u
-  let half = v(vdd)[0] / 2
+  let half = v(vdd)[length(time) - 1] / 2
 
   * POLARITY IN RESET
   let stray = (v(reset) lt half) * (v(geout) gt half)

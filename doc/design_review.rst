@@ -613,12 +613,19 @@ Found while building part 3
      - On SG13G2 at ss_cold, the temperature bench's first run, at 27 C with the corner's ss process, 2.7 V and
        high passives, stops at its operating point with a time step too small in the core's PNP, with Vc set to
        0.9 or 1.2 V, and with or without a reset after the temperature is set. The transfer bench's operating
-       point at the same corner, at -40 C, converges.
-     - Not fixed.
-     - ``channel_sg13g2:spec:temp_shift*``, with ss_cold giving no figure.
+       point at the same corner, at -40 C, converges. Operating points of the whole channel at ss, 2.7 V and high
+       passives stop the same way at 20, 27 and 40 C, with typical resistors or typical PNPs too, and with a
+       ``.nodeset`` of the reference's nodes from the -40 C solution. They converge at 3.3 V and 27 C, for the
+       reference module alone at 2.7 V and 27 C, and along ``dc temp -40 27 1`` of the whole channel, which
+       reaches VBG = 1.1851 V at 27 C. So a solution exists, and ngspice does not find it from its own start.
+     - The temperature bench solves each run's operating point at 3.3 V and moves the supply to the corner's in
+       the first 50 us, 0.2 ms before the first release.
+     - ``benches/temperature.sp`` at tt, ss_cold and ff_cold in both kits (Channel rows by corner, in the design
+       notes).
    * - S3
      - The slope's change over supply by hand from VBG's line regulation alone misses the supply bench: +0.057 %
        at 2.7 V against +0.009 % simulated at SKY130 tt, because the mirrors and the V-I converter follow VDD too.
+       On SG13G2 at tt it agrees, +0.048 against +0.048 %.
      - Listed as a miss of the hand analysis; ``make check-hand`` prints it without failing.
      - ``fieldsense/hand.py`` (LISTED) and ``tests/test_hand.py``.
 
