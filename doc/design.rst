@@ -1638,8 +1638,8 @@ L2 was then set by the level of L1 and COMP, and the slow fall of COMP that set 
 and Vc stayed at 0 V. With L2 on the edge of COMP, the glitch still set it. A gate capacitor that delayed the
 release by about 20 us let PRE run, but the sequence ended while the reference was settling, and Vr then rose from
 0.815 to 0.824 V and left Vc 9 mV under the trip, about 1.4 % FS. That capacitor was removed again. The run from
-the next SW fall starts with the reference settled, and the start-up bench reads a first error of 0.006 % FS or
-less at tt and 0.0002 % FS at ss_hot on SKY130 (below). Where SW is stopped during the power-up, only the first run takes place, so
+the next SW fall starts with the reference settled, and the start-up bench reads a first error of 0.0002 % FS or
+less at every SKY130 corner (Channel rows by corner, below). Where SW is stopped during the power-up, only the first run takes place, so
 the datasheet asks for SW running while RESET is held low after power-up (``unbuilt:view:datasheet``).
 
 The ports are VDD, VSS, RESET, SW, COMP, COMPB, VBG, GEOUT and the controls with their complements.
@@ -2050,3 +2050,139 @@ reset sequence has then not ended. The temperature and supply benches print VBG 
 hand figures below. ``tests/test_channel_benches.py`` runs each bench on a stand-in channel of behavioural sources
 with cases just past each limit, the worst point at either end, and a missing pulse, an inverted GEOUT and a damaged
 log.
+
+Channel rows by corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every channel row on the schematic, from ``signoff run signoff/channel_<kit>.toml`` in ``.ci/run`` on a clean clone
+at commit @COMMIT@ (``build/signoff/channel_<kit>/spec/values.csv``). The temperature row runs at tt, ss_cold and
+ff_cold only, since its bench sweeps temperature itself, and the Monte Carlo row at tt only (n/a). Where a run gave
+no figure, the reason is in ``signoff/pending`` and in the design review (S2, S4).
+
+SKY130:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - slope
+     - us/mV
+     - 0.97141
+     - 0.97531
+     - 0.97254
+     - 0.97614
+     - 0.97264
+   * - inl
+     - % FS
+     - 0.0047795
+     - 0.015843
+     - 0.0035805
+     - 0.0031099
+     - 0.0080475
+   * - supply_slope
+     - %
+     - 0.013589
+     - 0.012304
+     - 0.013884
+     - 0.010961
+     - 0.016448
+   * - temp_shift
+     - % FS
+     - 0.46771
+     - 0.44246
+     - n/a
+     - 0.48921
+     - n/a
+   * - mc_slope
+     - sigma/mean
+     - 0.0072342
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - idd
+     - uA
+     - 20.684
+     - 17.096
+     - 17.179
+     - 25.229
+     - 24.51
+   * - start_delay
+     - us
+     - 0.01
+     - 0.011
+     - 0.01
+     - 0.01
+     - 0.01
+   * - startup
+     - % FS
+     - 0.00017158
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_delay
+     - us
+     - 0.399
+     - 0.423
+     - 0.487
+     - 0.315
+     - 0.363
+
+SG13G2:
+
+@SG13G2TABLE@
+
+The temperature bench agrees with the transfer bench where both run the same conditions: at SKY130 ss_cold its
+125 C run reads 377.629 us at 0.8 V against 377.64 us from the transfer bench at ss_hot, which differs from ss_cold
+in temperature only, at ff_cold 378.837 us against 378.84 us at ff_hot, and at tt 376.462 us against 376.47 us.
+That also checks the shorter RESET period of the part-3 benches and the temperature set by ``option temp`` within
+a run, against the transfer bench's 250 Hz and signoff's own temperature, to 0.011 us.
+
+Hand figures against the part-3 benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check-hand`` reads the temperature and supply benches' tt logs and ``make check-matching`` the Monte Carlo
+row, after the signoff run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - by hand
+     - SKY130, hand and simulated
+     - SG13G2, hand and simulated
+   * - Tpw(0.8 V) shift at the temperature where VBG moves more
+     - -0.8/0.6 % FS per % of VBG, from the bench's own VBG
+     - +0.493 and +0.468 % FS at -40 C
+     - @SGTEMP@
+   * - slope change at the supply where VBG moves more
+     - slope as 1/VBG, from the bench's own VBG
+     - +0.058 and +0.009 % at 2.7 V, a listed miss (S3)
+     - @SGSUP@
+   * - slope sigma/mean, 30 samples at tt
+     - root sum of squares of the mismatch budget
+     - 0.783 and 0.723 %
+     - @SGMC@
+
+The temperature shift agrees within the factor of 2 in both kits. On SG13G2 the hand figure from VBG is the smaller,
+so the rest of the channel adds to the shift there. The supply change by VBG alone misses by about six times on
+SKY130, because the mirrors and the V-I converter follow VDD as well, while on SG13G2 it agrees within 1 %, so VBG
+sets the change there. The comparison is listed and does not fail the run.
+
+Time of make test with the part-3 benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME at commit @COMMIT@ took @WALL@ on this 8-core machine, and
+``/usr/bin/time`` around it counted @CPU@ CPU seconds. ``signoff run`` took @SKYT@ s on SKY130 and @SGT@ s on
+SG13G2. The longest single run is a start-up bench at ss_hot, about 15 minutes of one thread on SKY130, which alone
+sets the end of the SKY130 run. On 2 cores the same work needs at least @TWO@, if both cores stay busy, against the
+60 minutes of the budget, so make test does not fit the CI budget on 2 cores (design review, R8 and P2). Before
+part 3 the same run took 1,547 s at commit e3f32f4.
+

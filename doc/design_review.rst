@@ -619,7 +619,8 @@ Found while building part 3
        reference module alone at 2.7 V and 27 C, and along ``dc temp -40 27 1`` of the whole channel, which
        reaches VBG = 1.1851 V at 27 C. So a solution exists, and ngspice does not find it from its own start.
      - The temperature bench solves each run's operating point at 3.3 V and moves the supply to the corner's in
-       the first 50 us, 0.2 ms before the first release.
+       the first 10 us, before Ims brings Vc to the falling trip. At SKY130 ss_cold and ff_cold, Vc then rests
+       within 0.023 mV of where the bench leaves it with the operating point at the corner's supply.
      - ``benches/temperature.sp`` at tt, ss_cold and ff_cold in both kits (Channel rows by corner, in the design
        notes).
    * - S3
