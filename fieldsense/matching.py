@@ -40,7 +40,8 @@ def agrees(measured, hand, factor=FACTOR):
 
 
 def measured_figures(path, rows):
-    """The value that signoff's report gives each row, as figure spec.ROW."""
+    """The value that signoff's report gives each row, as figure spec.ROW, or as spec.ROW.schematic where the row's
+    cell is measured on its schematic netlist too, as pwm_channel's rows are."""
     path = Path(path)
     if not path.is_file():
         raise MatchingError(f"{path} is missing")
@@ -50,9 +51,9 @@ def measured_figures(path, rows):
         raise MatchingError(f"{path} holds no figures: {error}") from None
     values = {}
     for row in rows:
-        entry = figures.get(f"spec.{row}")
+        entry = figures.get(f"spec.{row}", figures.get(f"spec.{row}.schematic"))
         if entry is None:
-            raise MatchingError(f"{path} has no figure spec.{row}")
+            raise MatchingError(f"{path} has no figure spec.{row} or spec.{row}.schematic")
         values[row] = entry
     return values
 

@@ -7,11 +7,14 @@ import pytest
 from fieldsense import matching, sizing, tech
 
 CASES = Path(__file__).parent / "cases" / "matching"
+FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def report(tmp_path, figures):
+    """A report whose channel row is named as signoff names a row of a cell measured on its schematic netlist."""
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"figures": {f"spec.{row}": value for row, value in figures.items()}}))
+    names = {row: f"spec.{row}.schematic" if row == matching.SLOPE_ROW else f"spec.{row}" for row in figures}
+    path.write_text(json.dumps({"figures": {names[row]: value for row, value in figures.items()}}))
     return path
 
 
@@ -54,6 +57,20 @@ def test_report_without_a_row_fails(kit, tmp_path, capsys):
     figures = dict(list(hand.items())[1:])
     assert matching.main(["--kit", kit.NAME, str(report(tmp_path, figures))]) == 1
     assert "has no figure spec." in capsys.readouterr().out
+
+
+def test_report_without_the_channel_row_fails(kit, tmp_path, capsys):
+    figures = {row: value for row, value in matching.hand_figures(kit).items() if row != matching.SLOPE_ROW}
+    assert matching.main(["--kit", kit.NAME, str(report(tmp_path, figures))]) == 1
+    assert f"has no figure spec.{matching.SLOPE_ROW} or spec.{matching.SLOPE_ROW}.schematic" in capsys.readouterr().out
+
+
+def test_signoff_report_is_read(kit, capsys):
+    """The figures of a report that signoff wrote, where the channel's row carries the schematic's name."""
+    path = FIXTURES / f"signoff_report_figures_{kit.NAME}.json"
+    assert f"spec.{matching.SLOPE_ROW}.schematic" in json.loads(path.read_text())["figures"]
+    assert matching.main(["--kit", kit.NAME, str(path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == f"MATCHING PASS {kit.NAME}"
 
 
 @pytest.mark.parametrize("path", [CASES / "truncated_report.json", CASES / "absent.json"])
