@@ -1,12 +1,12 @@
 channel temperature: Tpw at 0.8 V at -40, 27 and 125 C, at the corner's process and supply
 
 * SUPPLY
-* Each run's operating point is solved at 3.3 V, and the supply moves to the corner's own in the first 10 us. At
-* 2.7 V with SG13G2's ss process, ngspice finds no operating point of the channel at 20, 27 or 40 C, while it
-* converges at 3.3 V and along a temperature sweep from -40 C (design review, S4). The move ends well before Ims
-* brings Vc to the falling trip, at about 50 us at SKY130 ff_cold. A move over 50 us overlapped the trip there,
-* left Vc 1.9 mV lower at the release and made the first width 1.2 us short.
-Vdd vdd 0 pwl(0 3.3 10u {vdd})
+* Below 3.3 V, each run's operating point is solved at 3.3 V, and the supply falls to the corner's own in the first
+* 10 us. At 2.7 V with SG13G2's ss process, ngspice finds no operating point of the channel at 20, 27 or 40 C, while
+* it converges at 3.3 V and along a temperature sweep from -40 C (design review, S4). The fall ends well before Ims
+* brings Vc to the falling trip, at about 90 us at SKY130 ss_cold. The supply is not moved up to 3.6 V, since a
+* rise to 3.6 V in 10 us left Vc 17 mV under Vr at the first release at SG13G2 ff_cold.
+Vdd vdd 0 pwl(0 {min(vdd, 3.3)} 10u {vdd})
 Vss vss 0 0
 xdut vdd vss vsen reset sw geout pwm_channel
 Cload geout vss 1p

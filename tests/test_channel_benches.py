@@ -205,6 +205,20 @@ def test_temperature_by_hand(tmp_path, order):
     assert min(abs(hot), abs(cold)) * 1e6 / 6 == pytest.approx(other, rel=1e-3)
 
 
+@pytest.mark.parametrize("vdd", [2.7, 3.6])
+def test_temperature_at_the_supply_ends(tmp_path, vdd):
+    """Below 3.3 V the bench's supply falls to the corner's in its first 10 us, and at 3.6 V it stays there. The
+    stand-in's width does not follow the supply, so the shift is that at 3.3 V, and its VBG, 1 % per V, shows the
+    supply at the corner's during the conversions."""
+    linear, square, _ = TEMPERATURE_ORDERS["hot"]
+    code, log = run(tmp_path, "temperature", vdd=vdd, temp1=linear, temp2=square, vbg_vdd=0.01)
+    assert code == 0 and not re.search(r"(?im)^\s*error", log), log[-2000:]
+    found = figures(log, *TEMPERATURE)
+    assert found["shift_pct_fs"] == pytest.approx(2.02, rel=1e-3)
+    assert found["width_0_us"] == pytest.approx(398, rel=1e-4)
+    assert found["vbg_0_v"] == pytest.approx(1.2 * (1 + 0.01 * (vdd - 3.3)), rel=1e-5)
+
+
 # The first conversion is 6.06 us (1.01 % FS) long in one run and 3 us in the other.
 STARTUP_ORDERS = {"from_0v": (6.06e-6, 3e-6), "from_vdd": (3e-6, 6.06e-6)}
 
