@@ -6,7 +6,7 @@ channel temperature: Tpw at 0.8 V at -40, 27 and 125 C, at the corner's process 
 * it converges at 3.3 V and along a temperature sweep from -40 C (design review, S4). The fall ends well before Ims
 * brings Vc to the falling trip, at about 90 us at SKY130 ss_cold. The supply is not moved up to 3.6 V, since a
 * rise to 3.6 V in 10 us left Vc 17 mV under Vr at the first release at SG13G2 ff_cold.
-Vdd vdd 0 pwl(0 {min(vdd, 3.3)} 10u {vdd})
+Vdd vdd 0 pwl(0 {max(vdd, 3.3)} 10u {vdd})
 Vss vss 0 0
 xdut vdd vss vsen reset sw geout pwm_channel
 Cload geout vss 1p
