@@ -1639,8 +1639,9 @@ and Vc stayed at 0 V. With L2 on the edge of COMP, the glitch still set it. A ga
 release by about 20 us let PRE run, but the sequence ended while the reference was settling, and Vr then rose from
 0.815 to 0.824 V and left Vc 9 mV under the trip, about 1.4 % FS. That capacitor was removed again. The run from
 the next SW fall starts with the reference settled, and the start-up bench reads a first error of 0.0002 % FS or
-less at every SKY130 corner (Channel rows by corner, below). Where SW is stopped during the power-up, only the first run takes place, so
-the datasheet asks for SW running while RESET is held low after power-up (``unbuilt:view:datasheet``).
+less at every SKY130 corner and 0.0051 % FS or less at the SG13G2 corners that finish (Channel rows by corner,
+below). Where SW is stopped during the power-up, only the first run takes place, so the datasheet is to ask for SW
+running while RESET is held low after power-up (``unbuilt:view:datasheet``).
 
 The ports are VDD, VSS, RESET, SW, COMP, COMPB, VBG, GEOUT and the controls with their complements.
 
@@ -2032,7 +2033,9 @@ between 0.5 and 1.1 V, which differs from the transfer bench's least-squares slo
      - 1.1 V then 0.5 V at 3.3, 2.7 and 3.6 V, three runs at the corner's process and temperature
      - ``slope_change_pct``, the largest of |slope(V)/slope(3.3 V) - 1|
    * - ``temperature``
-     - 0.8, 1.1 and 0.5 V at 27 C, then 0.8 V at -40 C and at 125 C, at the corner's process and supply
+     - 0.8, 1.1 and 0.5 V at 27 C, then 0.8 V at -40 C and at 125 C, at the corner's process and supply; below
+       3.3 V each run's operating point is solved at 3.3 V, and the supply falls to the corner's in the first
+       10 us (design review, S4)
      - ``shift_pct_fs``, the largest Tpw(0.8 V) shift against 27 C, in % of the 27 C full scale
    * - ``startup``
      - 100 us supply ramp, RESET released after 2 ms, three conversions, once from Vc = 0 V at 0.5 V and once
@@ -2055,9 +2058,12 @@ Channel rows by corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Every channel row on the schematic, from ``signoff run signoff/channel_<kit>.toml`` in ``.ci/run`` on a clean clone
-at commit @COMMIT@ (``build/signoff/channel_<kit>/spec/values.csv``). The temperature row runs at tt, ss_cold and
-ff_cold only, since its bench sweeps temperature itself, and the Monte Carlo row at tt only (n/a). Where a run gave
-no figure, the reason is in ``signoff/pending`` and in the design review (S2, S4).
+at commit 6059d6f (``build/signoff/channel_<kit>/spec/values.csv``), except the temperature row. That row is from
+``signoff sim signoff/channel_<kit>.toml temperature --schematic --corner <corner>`` at commit 8a79f29, after the
+bench's change for S4; the CI run's SKY130 figures of the old bench were 0.467712, 0.442461 and 0.48921 % FS. The
+temperature row runs at tt, ss_cold and ff_cold only, since its bench sweeps temperature itself, and the Monte Carlo
+row at tt only (n/a). Where a run gave no figure, the reason is in ``signoff/pending`` and in the design review
+(S2).
 
 SKY130:
 
@@ -2094,8 +2100,8 @@ SKY130:
      - 0.016448
    * - temp_shift
      - % FS
-     - 0.46771
-     - 0.44246
+     - 0.467712
+     - 0.43817
      - n/a
      - 0.48921
      - n/a
@@ -2137,13 +2143,114 @@ SKY130:
 
 SG13G2:
 
-@SG13G2TABLE@
+.. list-table::
+   :header-rows: 1
 
-The temperature bench agrees with the transfer bench where both run the same conditions: at SKY130 ss_cold its
-125 C run reads 377.629 us at 0.8 V against 377.64 us from the transfer bench at ss_hot, which differs from ss_cold
-in temperature only, at ff_cold 378.837 us against 378.84 us at ff_hot, and at tt 376.462 us against 376.47 us.
-That also checks the shorter RESET period of the part-3 benches and the temperature set by ``option temp`` within
-a run, against the transfer bench's 250 Hz and signoff's own temperature, to 0.011 us.
+   * - row
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - slope
+     - us/mV
+     - 1.0097
+     - 1.0115
+     - 1.017
+     - 1.0064
+     - 1.0119
+   * - inl
+     - % FS
+     - 0.0035371
+     - 0.0037308
+     - 0.0070817
+     - 0.0050746
+     - 0.013518
+   * - supply_slope
+     - %
+     - 0.047543
+     - 0.029668
+     - 0.033443
+     - 0.044701
+     - 0.088861
+   * - temp_shift
+     - % FS
+     - 1.1479
+     - 0.90761
+     - n/a
+     - 1.326
+     - n/a
+   * - mc_slope
+     - sigma/mean
+     - 0.0079764
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - idd
+     - uA
+     - 21.7
+     - 18.938
+     - 17.711
+     - 26.036
+     - 23.889
+   * - start_delay
+     - us
+     - 0.01
+     - 0.011
+     - 0.01
+     - 0.01
+     - 0.01
+   * - startup
+     - % FS
+     - none (S2)
+     - 0.0028011
+     - 0.0050802
+     - none (S2)
+     - 0.0044468
+   * - comparator_delay
+     - us
+     - 0.606
+     - 0.623
+     - 0.787
+     - 0.484
+     - 0.605
+
+On SG13G2 the start-up bench gives no figure at tt and ff_cold, where one of its two runs stops in the supply ramp
+with a time step too small in the core's PNP (design review, S2); the three corners that finish read at most
+0.0051 % FS.
+
+The temperature bench agrees with the transfer bench where both run the same conditions. Its -40 C and 125 C runs
+at a cold corner differ from the transfer bench at that corner and at the hot corner of the same process and
+supply in nothing but the RESET period, and its 27 C run at tt from the transfer bench's tt in nothing else. The
+widths at 0.8 V, temperature bench against transfer bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - SKY130, us
+     - SG13G2, us
+   * - tt, 27 C
+     - 376.462 and 376.47
+     - 408.538 and 408.57
+   * - ss_cold, -40 C
+     - 378.174 and 378.18
+     - 409.489 and 409.51
+   * - ss_cold, 125 C, against ss_hot
+     - 377.681 and 377.64
+     - 415.915 and 415.94
+   * - ff_cold, -40 C
+     - 379.974 and 379.98
+     - 406.17 and 406.17
+   * - ff_cold, 125 C, against ff_hot
+     - 378.837 and 378.84
+     - 415.518 and 415.52
+
+They agree within 0.041 us, 0.007 % FS. That checks the shorter RESET period of the part-3 benches, the temperature
+set by ``option temp`` within a run against signoff's own, and at ss_cold the operating point solved at 3.3 V with
+the supply falling to 2.7 V in the first 10 us (S4).
 
 Hand figures against the part-3 benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2161,15 +2268,15 @@ row, after the signoff run above.
    * - Tpw(0.8 V) shift at the temperature where VBG moves more
      - -0.8/0.6 % FS per % of VBG, from the bench's own VBG
      - +0.493 and +0.468 % FS at -40 C
-     - @SGTEMP@
+     - +0.726 and +1.148 % FS at 125 C
    * - slope change at the supply where VBG moves more
      - slope as 1/VBG, from the bench's own VBG
      - +0.058 and +0.009 % at 2.7 V, a listed miss (S3)
-     - @SGSUP@
+     - +0.048 and +0.048 % at 2.7 V
    * - slope sigma/mean, 30 samples at tt
      - root sum of squares of the mismatch budget
      - 0.783 and 0.723 %
-     - @SGMC@
+     - 0.771 and 0.798 %
 
 The temperature shift agrees within the factor of 2 in both kits. On SG13G2 the hand figure from VBG is the smaller,
 so the rest of the channel adds to the shift there. The supply change by VBG alone misses by about six times on
@@ -2179,10 +2286,13 @@ sets the change there. The comparison is listed and does not fail the run.
 Time of make test with the part-3 benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` on a clean clone with an empty HOME at commit @COMMIT@ took @WALL@ on this 8-core machine, and
-``/usr/bin/time`` around it counted @CPU@ CPU seconds. ``signoff run`` took @SKYT@ s on SKY130 and @SGT@ s on
-SG13G2. The longest single run is a start-up bench at ss_hot, about 15 minutes of one thread on SKY130, which alone
-sets the end of the SKY130 run. On 2 cores the same work needs at least @TWO@, if both cores stay busy, against the
-60 minutes of the budget, so make test does not fit the CI budget on 2 cores (design review, R8 and P2). Before
-part 3 the same run took 1,547 s at commit e3f32f4.
+``.ci/run`` on a clean clone with an empty HOME at commit 6059d6f ran 4,119 s on this 8-core machine up to the end
+of ``make check-matching``, which then failed on the name under which signoff reports the Monte Carlo row (fixed at
+commit 7ced146), and ``/usr/bin/time`` around it counted 21,035 CPU seconds (user and system). ``make check-hand``,
+run after it on the same build folder, took about 130 s more. Six temperature bench runs shared the machine with it
+for part of the time, so its wall time is long. ``signoff run`` took 1,673 s on SKY130 and 2,293 s on SG13G2. The
+longest single runs were a start-up bench at SKY130 ss_hot, 922 s from deck to log, and the transfer bench at
+SG13G2 ff_hot, 1,184 s. On 2 cores the same work needs at least 10,500 s, about 175 minutes, if both cores stay
+busy, against the 60 minutes of the budget, so make test does not fit the CI budget on 2 cores (design review, R8
+and P2). Before part 3 the same run took 1,547 s and 5,965 CPU seconds, at commits e3f32f4 and 1b36b0b.
 

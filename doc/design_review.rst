@@ -605,7 +605,8 @@ Found while building part 3
        hold two SW high phases each.
    * - S2
      - On SG13G2 the startup bench's run from Vc = VDD stops at tt about 21 us into the supply ramp with a time
-       step too small in the core's PNP. Of reltol 2e-4, gmin 1e-11 or 1e-15, itl4 50 or 100, maxord 2 and rshunt,
+       step too small in the core's PNP, and at ff_cold its run from Vc = 0 V stops the same way about 27 us in
+       (``.ci/run`` at commit 6059d6f). Of reltol 2e-4, gmin 1e-11 or 1e-15, itl4 50 or 100, maxord 2 and rshunt,
        each lets some corners through the first 0.3 ms and stops others, so none was taken.
      - Not fixed.
      - ``channel_sg13g2:spec:startup*``, with the corners where the bench gives no figure.
