@@ -621,9 +621,9 @@ Found while building part 3
        reaches VBG = 1.1851 V at 27 C. So a solution exists, and ngspice does not find it from its own start.
      - Below 3.3 V, the temperature bench solves each run's operating point at 3.3 V and lets the supply fall to
        the corner's in the first 10 us, before Ims brings Vc to the falling trip. At SKY130 ss_cold, Vc then rests
-       within 0.023 mV of where the bench leaves it with the operating point at 2.7 V. A fall over 50 us at ff_cold
-       left Vc 1.9 mV lower, and a rise to 3.6 V in 10 us 17 mV lower at SG13G2 ff_cold, so the supply is not
-       moved above 3.3 V. The SG13G2 ss_cold run's -40 and 125 C widths at 0.8 V agree with the transfer bench's
+       within 0.023 mV of where the bench leaves it with the operating point at 2.7 V. A rise to 3.6 V over 50 us
+       left Vc 1.9 mV lower at SKY130 ff_cold, and one over 10 us 17 mV lower at SG13G2 ff_cold, so the supply is
+       not moved above 3.3 V. The SG13G2 ss_cold run's -40 and 125 C widths at 0.8 V agree with the transfer bench's
        at ss_cold and ss_hot within 0.03 us.
      - ``benches/temperature.sp`` at tt, ss_cold and ff_cold in both kits (Channel rows by corner, in the design
        notes).
