@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KITS := sky130 sg13g2
 
-.PHONY: all build netlists unit check-rings signoff check-matching check-hand test clean
+.PHONY: all build netlists unit check-rings signoff check-matching check-hand test characterise clean
 
 all: build
 
@@ -35,13 +35,27 @@ check-rings: build
 	done
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN leaves rows of signoff/pending, FAIL and ERROR stop here.
+# With 4 cores or more the two kits run side by side, each on half of them.
+CORES := $(shell nproc)
+SIDE_BY_SIDE := $(shell [ $(CORES) -ge 4 ] && echo yes)
+
 signoff: build
-	@for kit in $(KITS); do \
+	@run() { \
 	  start=$$(date +%s); \
-	  signoff run signoff/channel_$$kit.toml | tee build/signoff_$$kit.txt; \
-	  echo "make: signoff run of channel_$$kit took $$(( $$(date +%s) - start )) s"; \
-	  tail -n 1 build/signoff_$$kit.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
-	done
+	  signoff run -j $$2 signoff/channel_$$1.toml > build/signoff_$$1.txt 2>&1 || true; \
+	  echo "make: signoff run of channel_$$1 took $$(( $$(date +%s) - start )) s" >> build/signoff_$$1.txt; \
+	}; \
+	if [ "$(SIDE_BY_SIDE)" = yes ]; then \
+	  for kit in $(KITS); do run $$kit $$(( $(CORES) / 2 )) & done; wait; \
+	else \
+	  for kit in $(KITS); do run $$kit $(CORES); done; \
+	fi; \
+	status=0; \
+	for kit in $(KITS); do \
+	  cat build/signoff_$$kit.txt; \
+	  tail -n 2 build/signoff_$$kit.txt | head -n 1 | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
+	done; \
+	exit $$status
 
 # The Monte Carlo rows that signoff has just measured, each against its hand figure.
 check-matching: signoff
@@ -56,6 +70,20 @@ check-hand: signoff
 	  --supply build/signoff/channel_$$kit/spec/supply/tt/run.log build/hand/$$kit; done
 
 test: unit check-rings signoff check-matching check-hand
+
+# The full form of the channel benches on the schematic, outside CI: at every corner, and the Monte Carlo with the
+# row's 30 samples at tt. The temperature bench has one form, which CI runs. The datasheets and the design notes take
+# their figures from build/characterise/. A run that fails is reported, and the others still run.
+FULL := transfer_full comparator_full supply_full startup_full
+
+characterise: build
+	@status=0; \
+	for kit in $(KITS); do \
+	  out=build/characterise/$$kit; \
+	  signoff sim signoff/channel_$$kit.toml $(FULL) --schematic --out $$out/corners || status=1; \
+	  signoff sim signoff/channel_$$kit.toml mc_full --schematic --corner tt --samples 30 --out $$out/mc || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

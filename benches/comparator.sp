@@ -1,4 +1,4 @@
-channel comparator: delay from Vc crossing Vr to the GEOUT fall, in one conversion at Vsen 0.8 V
+channel comparator, short form: delay from Vc crossing Vr to the GEOUT fall, in one conversion at Vsen 0.8 V
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -6,23 +6,38 @@ xdut vdd vss vsen reset sw geout pwm_channel
 Cload geout vss 1p
 
 * SEQUENCE
-* The transfer's timing: RESET released at 2 ms, charge from the SW rise at 2.25 ms to its fall at 2.75 ms, and
-* the discharge at Ims alone brings Vc down through Vr at the nominal slope.
-Vsw sw 0 pulse(0 {vdd} 0.25m 100n 100n 0.4999m 1m)
-Vreset reset 0 pulse(0 {vdd} 2m 100n 100n 1.9999m 4m)
+* The transfer bench's window: SW high at the operating point and falling at 20 us, RESET released 0.25 ms later,
+* the charge from the SW rise at 0.52 ms to its fall at 1.02 ms, and the discharge at Ims alone brings Vc down
+* through Vr at the nominal slope.
+Vsw sw 0 pulse({vdd} 0 20u 100n 100n 0.4999m 1m)
+Vreset reset 0 pwl(0 0 270u 0 270.1u {vdd})
 Vsen vsen 0 0.8
 
-* The operating point holds Vc above Vr. With Vc left free, the comparator, the logic and the steering close a loop
-* of very high gain at DC, and Newton fails; from above Vr the reset sequence always ends at the falling trip.
+* The operating point holds Vc above Vr, from where the reset sequence always ends at the falling trip.
 .ic v(xdut.vc)=1.2
 
 * At the 2 us cap, trapezoidal steps of tens of nanoseconds let a latch of the logic settle in its other state
 * within one step. Gear with a tight truncation tolerance keeps the steps short where the logic switches, and on
 * SG13G2 Newton at the default reltol accepts an iterate from which the PNPs' step collapses as the comparator trips.
-.option klu noopiter itl2=10 method=gear trtol=1 reltol=1e-4
+* A shunt of 1e-15 S on every node keeps finite the Newton pass that ngspice runs where gmin stepping stalls. On
+* SKY130 a mismatch sample could otherwise throw a node between two poly resistor segments past 1e150 V, where the
+* resistor's expression overflows and ngspice reports an error.
+.option klu noopiter itl2=10 gshunt=1e-15 method=gear trtol=1 reltol=1e-4
 .control
-tran 10n 3.6m 0 2u
-let half = v(vdd)[0] / 2
+let half = @vdd[dc] / 2
+
+* The run pauses 30 us after the SW fall that ends the charge, again at the first point past the pulse's fall, and
+* stops 20 us later, so a crossing of Vr that comes after the fall is still seen.
+stop when time gt 1.05m
+tran 10n 2.27m 0 2u
+delete all
+stop when v(geout) lt $&half
+resume
+delete all
+let late = time[length(time) - 1] + 20e-6
+stop when time gt $&late
+resume
+delete all
 
 * POLARITY IN RESET
 let stray = (v(reset) lt half) * (v(geout) gt half)
@@ -37,7 +52,7 @@ end
 let sw_fall = -1
 let crossing = -1
 let pulse_fall = -1
-meas tran sw_fall when v(sw)=$&half fall=1 from=2m > /dev/null
+meas tran sw_fall when v(sw)=$&half fall=2 > /dev/null
 if sw_fall < 0
   echo "SW does not fall after the release, so the comparator bench prints no figure"
   quit 1

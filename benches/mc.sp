@@ -1,86 +1,84 @@
-channel mc: two-point slope at 0.5 and 1.1 V, one mismatch sample a run
+channel mc, short form: two-point slope from the currents and capacitance on VC, one mismatch sample a run
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 xdut vdd vss vsen reset sw geout pwm_channel
 Cload geout vss 1p
 
+* VC HELD
+* A conversion charges the capacitance on VC in the charge state, C_on, with Icp for Tch and discharges that in the
+* discharge state, C_off, with Ims, so its width is Tch Icp C_off / (Ims C_on), each current taken at the middle of
+* the swing that it drives. The bench holds VC there, about 0.86 V at Vsen 0.5 V and 1.2 V at 1.1 V, so the current
+* that the steering sends to Cp flows into the source instead. A ramp of 1 mV/us from 1.2 V in each state gives the
+* two capacitances from the current that goes into them.
+Vforce xdut.vc 0 pwl(0 0.86 80u 0.86 85u 1.2 170u 1.2 210u 1.24 250u 1.24 290u 1.2 295u 1.2 300u 0.86)
+
 * SEQUENCE
-* SW at 1 kHz as in the transfer bench, but RESET at 500 Hz to halve the cost of a conversion (design review, P2).
-* RESET is low for 0.25 ms, longer than the 0.2 ms within which the reset sequence must end (C3). Each release comes
-* 0.25 ms before an SW rise, and a pulse of up to 1 ms fits before RESET falls. Conversion i runs from 0.25 + 2i to
-* 2 + 2i ms, and a pulse must end 10 us before RESET falls.
-Vsw sw 0 pulse(0 {vdd} 0.5m 100n 100n 0.4999m 1m)
-Vreset reset 0 pulse(0 {vdd} 0.25m 100n 100n 1.7499m 2m)
+* RESET low at the operating point clears the flip-flops. After the release at 10 us, the SW rise at 20 us sets Q1,
+* so Icp flows into VC, and the SW fall at 215 us sets Q2, so Ims flows out of it while the comparator reads VC above
+* Vr. Vsen moves from 0.5 to 1.1 V at 80 us.
+Vsw sw 0 pwl(0 0 20u 0 20.1u {vdd} 215u {vdd} 215.1u 0)
+Vreset reset 0 pwl(0 0 10u 0 10.1u {vdd})
+Vsen vsen 0 pwl(0 0.5 80u 0.5 85u 1.1)
 
-* VSEN STEPS
-* The end points of the transfer, 1.1 V and then 0.5 V, changed 0.45 ms before the second SW rise. The run stops
-* 0.2 ms after the short pulse can have ended.
-Vsen vsen 0 pwl(0 1.1 2.05m 1.1 2.055m 0.5)
-
-* The operating point holds Vc above Vr, close enough that Ims brings it to the falling trip before the first
-* release.
-.ic v(xdut.vc)=0.9
-
-.option klu noopiter itl2=10 method=gear trtol=1 reltol=1e-4
+* A shunt of 1e-15 S on every node keeps finite the Newton pass that ngspice runs where gmin stepping stalls. On
+* SKY130 a mismatch sample could otherwise throw a node between two poly resistor segments past 1e150 V, where the
+* resistor's expression overflows and ngspice reports an error.
+.option klu noopiter itl2=10 gshunt=1e-15 method=gear trtol=1 reltol=1e-4
 .control
-tran 10n 3.3m 0 2u
-let stop = time[length(time) - 1]
+tran 100n 340u 0 2u
 let half = v(vdd)[0] / 2
 
-* POLARITY IN RESET
-let stray = (v(reset) lt half) * (v(geout) gt half)
-if vecmax(stray) > 0
-  echo "GEOUT is high while RESET is low, so the mc bench prints no figure"
+* STATES
+* GEOUT must be low until the SW fall and high after it, as in a conversion.
+let early = (time le 210e-6) * (v(geout) gt half)
+let late = (time ge 225e-6) * (v(geout) lt half)
+if vecmax(early) > 0 or vecmax(late) > 0
+  echo "GEOUT does not rise at the SW fall, so the mc bench prints no figure"
   quit 1
 end
 
-* CONVERSIONS
-* Measures go to /dev/null, because every printed name = number line is a figure. A failed measure leaves the
-* value of -1 set before it.
-let widths = vector(2)
-let vsen_points = vector(2)
-foreach k 0 1
-  let release = 0.25e-3 + 2e-3 * $k
-  let finish = release + 1.74e-3
-  if finish > stop
-    let finish = stop
-  end
-  let sw_rise = -1
-  let sw_fall = -1
-  let pulse_rise = -1
-  let pulse_fall = -1
-  meas tran sw_rise when v(sw)=$&half rise=1 from=$&release to=$&finish > /dev/null
-  meas tran sw_fall when v(sw)=$&half fall=1 from=$&release to=$&finish > /dev/null
-  if sw_rise < 0 or sw_fall < sw_rise
-    echo "conversion $k has no SW high phase after the release, so the mc bench prints no figure"
-    quit 1
-  end
-  meas tran pulse_rise when v(geout)=$&half rise=1 from=$&release to=$&finish > /dev/null
-  if pulse_rise < 0
-    echo "conversion $k has no pulse, so the mc bench prints no figure"
-    quit 1
-  end
-  if abs(pulse_rise - sw_fall) > 5e-6
-    echo "conversion $k: GEOUT does not rise within 5 us of the SW fall, so the mc bench prints no figure"
-    quit 1
-  end
-  meas tran pulse_fall when v(geout)=$&half fall=1 from=$&pulse_rise to=$&finish > /dev/null
-  if pulse_fall < pulse_rise
-    echo "conversion $k: GEOUT does not fall within its window, so the mc bench prints no figure"
-    quit 1
-  end
-  meas tran vsen_point avg v(vsen) from=$&sw_rise to=$&sw_fall > /dev/null
-  let vsen_points[$k] = vsen_point
-  let widths[$k] = (pulse_fall - pulse_rise) * 1e6
+* CURRENTS
+* The current that the channel drives into VC flows on into the held source. Each current is averaged over the last
+* part of its hold, once the steering and the V-I loop have settled.
+let into_vc = i(vforce)
+meas tran icp_low avg into_vc from=50u to=80u > /dev/null
+meas tran icp_high avg into_vc from=130u to=168u > /dev/null
+meas tran charging avg into_vc from=185u to=210u > /dev/null
+meas tran ims_high avg into_vc from=230u to=250u > /dev/null
+meas tran discharging avg into_vc from=265u to=290u > /dev/null
+meas tran ims_low avg into_vc from=320u to=340u > /dev/null
+let ims_high = -ims_high
+let ims_low = -ims_low
+let c_on = (icp_high - charging) / 1e3
+let c_off = (discharging + ims_high) / 1e3
+if icp_low <= 0 or icp_high <= icp_low or ims_low <= 0 or ims_high <= 0
+  echo "the currents into VC are not a charge rising with Vsen and a discharge, so the mc bench prints no figure"
+  quit 1
+end
+if c_on <= 0 or c_off <= 0
+  echo "the ramp of VC draws no charge in one of the states, so the mc bench prints no figure"
+  quit 1
 end
 
 * SLOPE
-let slope_us_per_mv = (widths[1] - widths[0]) / (vsen_points[1] - vsen_points[0]) / 1e3
-let low_us = widths[1]
-let high_us = widths[0]
+let low_us = 0.5e-3 * icp_low * c_off / (ims_low * c_on) * 1e6
+let high_us = 0.5e-3 * icp_high * c_off / (ims_high * c_on) * 1e6
+let slope_us_per_mv = (high_us - low_us) / 600
+let icp_low_na = icp_low * 1e9
+let icp_high_na = icp_high * 1e9
+let ims_low_na = ims_low * 1e9
+let ims_high_na = ims_high * 1e9
+let c_on_pf = c_on * 1e12
+let c_off_pf = c_off * 1e12
 echo "slope_us_per_mv = $&slope_us_per_mv"
 echo "width_low_us = $&low_us"
 echo "width_high_us = $&high_us"
+echo "icp_low_na = $&icp_low_na"
+echo "icp_high_na = $&icp_high_na"
+echo "ims_low_na = $&ims_low_na"
+echo "ims_high_na = $&ims_high_na"
+echo "c_on_pf = $&c_on_pf"
+echo "c_off_pf = $&c_off_pf"
 .endc
 .end

@@ -29,7 +29,10 @@ Vsen vsen 0 pwl(0 0.8 2.05m 0.8 2.055m 1.1 4.05m 1.1 4.055m 0.5)
 * release.
 .ic v(xdut.vc)=0.9
 
-.option klu noopiter itl2=10 method=gear trtol=1 reltol=1e-4
+* A shunt of 1e-15 S on every node keeps finite the Newton pass that ngspice runs where gmin stepping stalls. On
+* SKY130 a mismatch sample could otherwise throw a node between two poly resistor segments past 1e150 V, where the
+* resistor's expression overflows and ngspice reports an error.
+.option klu noopiter itl2=10 gshunt=1e-15 method=gear trtol=1 reltol=1e-4
 .control
 let temperatures = vector(3)
 let temperatures[0] = 27

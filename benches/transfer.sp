@@ -1,70 +1,86 @@
-channel transfer: pulse width against Vsen at 7 points from 0.5 to 1.1 V, one conversion a RESET period
+channel transfer, short form: pulse width against Vsen at 7 points from 0.5 to 1.1 V, each conversion in a run of its own
 
+.param vsen_level=0.5
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 xdut vdd vss vsen reset sw geout pwm_channel
 Cload geout vss 1p
 
 * SEQUENCE
-* SW rises at 0.25 ms and every 1 ms after. RESET is low for the first 2 ms and then toggles every 2 ms, so each
-* release comes 0.25 ms before an SW rise and each conversion i runs from 4i to 4i + 4 ms.
-Vsw sw 0 pulse(0 {vdd} 0.25m 100n 100n 0.4999m 1m)
-Vreset reset 0 pulse(0 {vdd} 2m 100n 100n 1.9999m 4m)
+* SW is high at the operating point, so the latches are clear and no reset current reaches Cp, and falls at 20 us,
+* from where the reset sequence runs. RESET rises 0.25 ms after that fall and 0.25 ms before the SW rise that starts
+* the charge, as in the full form, and SW runs at 1 kHz. A pulse may last until 1.25 ms after the SW fall that ends
+* the charge, where RESET falls in the full form.
+Vsw sw 0 pulse({vdd} 0 20u 100n 100n 0.4999m 1m)
+Vreset reset 0 pwl(0 0 270u 0 270.1u {vdd})
+Vsen vsen 0 {vsen_level}
 
-* VSEN STEPS
-* Each point is applied 1 ms into its conversion, while RESET is low, and ramps in 5 us.
-Vsen vsen 0 pwl(0 0.5 5m 0.5 5.005m 0.6 9m 0.6 9.005m 0.7 13m 0.7 13.005m 0.8 17m 0.8 17.005m 0.9
-+ 21m 0.9 21.005m 1.0 25m 1.0 25.005m 1.1)
-
-* The operating point holds Vc above Vr. With Vc left free, the comparator, the logic and the steering close a loop
-* of very high gain at DC, and Newton fails; from above Vr the reset sequence always ends at the falling trip.
+* The operating point holds Vc above Vr, from where the reset sequence always ends at the falling trip.
 .ic v(xdut.vc)=1.2
 
 * At the 2 us cap, trapezoidal steps of tens of nanoseconds let a latch of the logic settle in its other state
 * within one step. Gear with a tight truncation tolerance keeps the steps short where the logic switches, and on
 * SG13G2 Newton at the default reltol accepts an iterate from which the PNPs' step collapses as the comparator trips.
-.option klu noopiter itl2=10 method=gear trtol=1 reltol=1e-4
+* A shunt of 1e-15 S on every node keeps finite the Newton pass that ngspice runs where gmin stepping stalls. On
+* SKY130 a mismatch sample could otherwise throw a node between two poly resistor segments past 1e150 V, where the
+* resistor's expression overflows and ngspice reports an error.
+.option klu noopiter itl2=10 gshunt=1e-15 method=gear trtol=1 reltol=1e-4
 .control
-tran 10n 28m 0 2u
-let half = v(vdd)[0] / 2
-
-* POLARITY IN RESET
-let stray = (v(reset) lt half) * (v(geout) gt half)
-if vecmax(stray) > 0
-  echo "GEOUT is high while RESET is low, so the transfer prints no figure"
-  quit 1
-end
-
-* CONVERSIONS
-* Measures go to /dev/null, because every printed name = number line is a figure. A failed measure leaves the
-* value of -1 set before it. Window bounds pass through $&, which keeps 6 digits, so each bound lies well clear of
-* the edge that it brackets, and the edges themselves are compared as full vectors.
 let vsen_points = vector(7)
 let widths = vector(7)
 let delays = vector(7)
 let idd_points = vector(7)
+let half = @vdd[dc] / 2
+
 foreach k 0 1 2 3 4 5 6
-  let start = 4e-3 * $k
-  let release = start + 2e-3
-  let finish = start + 4e-3
+  let level = 0.5 + 0.1 * $k
+  alterparam vsen_level = $&level
+  reset
+
+  * Each run pauses 30 us after the SW fall that ends the charge, again at the first point past the pulse's
+  * fall, and stops 10 us later.
+  stop when time gt 1.05m
+  tran 10n 2.27m 0 2u
+  delete all
+  stop when v(geout) lt $&half
+  resume
+  delete all
+  let late = time[length(time) - 1] + 10e-6
+  stop when time gt $&late
+  resume
+  delete all
+  let stop = time[length(time) - 1]
+
+  * POLARITY IN RESET
+  let stray = (v(reset) lt half) * (v(geout) gt half)
+  if vecmax(stray) > 0
+    echo "conversion $k: GEOUT is high while RESET is low, so the transfer prints no figure"
+    quit 1
+  end
+
+  * CONVERSION
+  * Measures go to /dev/null, because every printed name = number line is a figure. A failed measure leaves the
+  * value of -1 set before it.
+  let sw_start = -1
   let sw_rise = -1
   let sw_fall = -1
   let pulse_rise = -1
   let pulse_fall = -1
-  meas tran sw_rise when v(sw)=$&half rise=1 from=$&release to=$&finish > /dev/null
-  meas tran sw_fall when v(sw)=$&half fall=1 from=$&release to=$&finish > /dev/null
-  if sw_rise < 0 or sw_fall < sw_rise
+  meas tran sw_start when v(sw)=$&half fall=1 > /dev/null
+  meas tran sw_rise when v(sw)=$&half rise=1 > /dev/null
+  meas tran sw_fall when v(sw)=$&half fall=2 > /dev/null
+  if sw_start < 0 or sw_rise < sw_start or sw_fall < sw_rise
     echo "conversion $k has no SW high phase after the release, so the transfer prints no figure"
     quit 1
   end
 
-  let early = (time ge release) * (time le sw_fall - 5e-6) * (v(geout) gt half)
+  let early = (time le sw_fall - 5e-6) * (v(geout) gt half)
   if vecmax(early) > 0
     echo "conversion $k: GEOUT is high before the SW fall, so the transfer prints no figure"
     quit 1
   end
 
-  meas tran pulse_rise when v(geout)=$&half rise=1 from=$&release to=$&finish > /dev/null
+  meas tran pulse_rise when v(geout)=$&half rise=1 > /dev/null
   if pulse_rise < 0
     echo "conversion $k has no pulse, so the transfer prints no figure"
     quit 1
@@ -75,14 +91,15 @@ foreach k 0 1 2 3 4 5 6
     echo "conversion $k: GEOUT does not rise within 5 us of the SW fall, so the transfer prints no figure"
     quit 1
   end
-  meas tran pulse_fall when v(geout)=$&half fall=1 from=$&pulse_rise to=$&finish > /dev/null
+  meas tran pulse_fall when v(geout)=$&half fall=1 from=$&pulse_rise > /dev/null
   if pulse_fall < pulse_rise
-    echo "conversion $k: GEOUT does not fall before RESET falls, so the transfer prints no figure"
+    echo "conversion $k: GEOUT does not fall within 1.25 ms of the SW fall, so the transfer prints no figure"
     quit 1
   end
 
+  * The supply current is the mean from the SW fall that starts the reset sequence to the end of the pulse.
   meas tran vsen_point avg v(vsen) from=$&sw_rise to=$&sw_fall > /dev/null
-  meas tran supply avg i(vdd) from=$&start to=$&finish > /dev/null
+  meas tran supply avg i(vdd) from=$&sw_start to=$&stop > /dev/null
   let vsen_points[$k] = vsen_point
   let widths[$k] = (pulse_fall - pulse_rise) * 1e6
   let delays[$k] = abs(pulse_rise - sw_fall) * 1e6

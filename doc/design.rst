@@ -605,10 +605,10 @@ not keep. ``tests/test_tgate.py`` holds the bench figure to within a factor of 2
 Channel: hand analysis
 ----------------------
 
-The channel is sized by ``fieldsense/sizing.py``, whose figures ``python -m fieldsense.sizing --kit <kit>`` prints
-(the figures below are from commit d34628e).
-Every size of the reference module and the V-I converter comes from it, and the kit-neutral netlists name the sizes
-only.
+The channel is sized by ``fieldsense/channel/hand_analysis.py``, whose figures
+``python -m fieldsense.channel.hand_analysis --kit <kit>`` prints (the figures below are from commit d34628e, where
+the module was ``fieldsense/sizing.py``). Every size of the reference module and the V-I converter comes from it, and
+the kit-neutral netlists name the sizes only.
 
 Ratios
 ~~~~~~
@@ -748,7 +748,7 @@ Currents over temperature
 The SKY130 models leave out the TC of res_xhigh_po (finding L6), so ngspice holds every current of the channel flat
 over temperature, while the card's TC of -2.47e-3/K moves them by -15 % and +28 %. The slope does not move, because
 Icp and Ims scale alike, but the swing on Cp does. The table gives the swing on the model's 45 pF and on the
-extracted Cp (47.56 pF on SKY130, 45.58 pF on SG13G2, finding L5), from ``python -m fieldsense.sizing --kit <kit>``.
+extracted Cp (47.56 pF on SKY130, 45.58 pF on SG13G2, finding L5), from ``python -m fieldsense.channel.hand_analysis --kit <kit>``.
 
 .. list-table::
    :header-rows: 1
@@ -837,7 +837,7 @@ Mismatch budget
 
 The slope Tch (k/kms) R2/(R1 VBG) spreads with each mirror, the copy of the core current into the sink, R2/R1 and
 VBG. VBG spreads with the amplifier's offset and the copies' mismatch times G + 1, and with R2/R1b on its PTAT part.
-The hand figures of ``python -m fieldsense.sizing --kit <kit>`` at 1 sigma:
+The hand figures of ``python -m fieldsense.channel.hand_analysis --kit <kit>`` at 1 sigma:
 
 .. list-table::
    :header-rows: 1
@@ -881,7 +881,7 @@ mirror_1to20's area to its gate area (1.63 on SKY130, 1.74 on SG13G2), or half a
 resistor takes its share of res_ratio; a PNP takes the generator's cell (13.4 x 13.4 um for pnp_05v5_W3p40L3p40 in
 Magic, 7.9 x 6.4 um for pnpMPA 2/2 um in KLayout). Cp and the comparator's pair take their test cells' areas. The
 cost of a conversion scales the extracted mirror's cost per device at the slowest corner with KLU and the 2 us cap
-(0.58 and 2.07 s/ms for 230 and 368 devices). The figures come from ``python -m fieldsense.sizing --kit <kit>``.
+(0.58 and 2.07 s/ms for 230 and 368 devices). The figures come from ``python -m fieldsense.channel.hand_analysis --kit <kit>``.
 
 .. list-table::
    :header-rows: 1
@@ -1539,7 +1539,7 @@ temp_shift row allows VBG to move 1.5 % from its value at 27 C. The box of VBG o
      - 0.93 % FS or less
 
 The simulated boxes come from ``signoff sim signoff/channel_<kit>.toml ref_dc --schematic --corner <corner>`` at
-commit d34628e over the five corners, and the hand figure from ``python -m fieldsense.sizing --kit sky130``. No corner
+commit d34628e over the five corners, and the hand figure from ``python -m fieldsense.channel.hand_analysis --kit sky130``. No corner
 exceeds 1.5 %, so VBG alone leaves the temp_shift row met at every corner, with 0.5 % FS or more for the rest of the
 channel (the mirrors' drift, the switches' leakage, the comparator). The review measured 0.47 % FS (SKY130) and
 0.93 % FS (SG13G2, ff, 125 C) for this part of the channel. The whole shift is measured by the temperature bench of

@@ -94,7 +94,7 @@ First review
      - minor
      - The hand analysis keeps an area table per kit.
      - In part. ``cap_array`` holds the 45 pF of Cp and takes 42,329 um2 on SKY130 and 52,658 um2 on SG13G2.
-       ``python -m fieldsense.sizing --kit <kit>`` estimates the area of every block of the channel from its
+       ``python -m fieldsense.channel.hand_analysis --kit <kit>`` estimates the area of every block of the channel from its
        devices (``doc/design.rst``, Area and cost). The channel's drawn area waits for its layout
        (``unbuilt:cell:pwm_channel``).
 
@@ -291,7 +291,7 @@ are the review's, from decks that the repository does not keep.
        and 70 nA to 0.5 % each. The channel's mirrors are sized by the hand analysis: the Ims sink at 50 nA (the
        review measured 4.0 s and 0.73 s per conversion on the schematic for such a sink, with 0.50 % on SKY130 at
        a 0.45 % target, so about 0.40 % is needed there) and the charge mirror on its slope-weighted error.
-     - ``fieldsense/sizing.py`` sizes the Ims sink at its 51 nA to 0.40 % and the charge mirror on its
+     - ``fieldsense/channel/hand_analysis.py`` sizes the Ims sink at its 51 nA to 0.40 % and the charge mirror on its
        slope-weighted error to 0.45 % (``tests/test_channel_sizing.py``), and the budget by hand totals 0.78 %
        (SKY130) and 0.77 % (SG13G2). By hand the channel costs 5.3 s and 12.6 s per conversion at the slowest
        corner; the measured cost comes with the transfer bench (``channel_sky130:spec:slope*``).
@@ -302,7 +302,7 @@ are the review's, from decks that the repository does not keep.
        against the 0.6 us of the INL row. SG13G2 keeps 0.58 V.
      - Serious. The sizing of the phv unit gets a bound on Vsg at ss_cold and 2.7 V, for example a 4-deep 10/20 um
        unit (1.335 V at 70 nA, 0.47 % at 70 nA by hand).
-     - ``sizing.bounded_unit`` bounds the charge unit's Vsg at 70 nA, ss, -40 C to 1.3 V
+     - ``hand_analysis.bounded_unit`` bounds the charge unit's Vsg at 70 nA, ss, -40 C to 1.3 V
        (``tests/test_channel_sizing.py``), and ``benches/vi_dc.sp`` measures the follower's least Vds at every
        corner (``doc/design.rst``, V-I converter). The crossing comes with ``unbuilt:study:crossings``.
    * - L3
@@ -320,7 +320,7 @@ are the review's, from decks that the repository does not keep.
        mirror alone exceeds the architecture's estimate for both mirrors in both kits.
      - Minor. The area row is a stretch row. The 50 nA sizing of L1 halves the sink's gate area (400 against
        855 um2 a unit on SKY130).
-     - The area table of ``python -m fieldsense.sizing --kit <kit>`` (``doc/design.rst``, Channel). The channel
+     - The area table of ``python -m fieldsense.channel.hand_analysis --kit <kit>`` (``doc/design.rst``, Channel). The channel
        does not meet the stretch row on SKY130 by that estimate.
    * - L5
      - Cp on SKY130 extracts as 47.56 pF at tt (53.70 pF at ss, 41.86 pF at ff) against 45.00 pF by the model, so
@@ -328,7 +328,7 @@ are the review's, from decks that the repository does not keep.
        that Magic counts under each MIM, where the top plate lies between the two, and the rest is the TOP bus.
      - Minor. We keep Cp sized on the model, because shrinking the unit for a capacitance that the silicon does not
        have would leave the real Cp short. The hand analysis takes the extracted Cp for the swing and the ramp.
-     - ``doc/layout.rst`` (capacitor array) gives both figures, and ``sizing.current_table`` the swing on both
+     - ``doc/layout.rst`` (capacitor array) gives both figures, and ``hand_analysis.current_table`` the swing on both
        (``doc/design.rst``, Currents over temperature).
    * - L6
      - The SKY130 xhigh_po unit reads 99,995, 99,997 and 99,982 Ohm at -40, 27 and 125 C, although its model card
@@ -336,7 +336,7 @@ are the review's, from decks that the repository does not keep.
        would (Ims 43 to 59 nA a unit in simulation, 37 to 75 nA with the card's TC).
      - Minor. The hand analysis carries the card's TC in its current-range table, and the headroom cases are worked
        at the wider range.
-     - ``sizing.current_table`` with the card's TC (Icp up to 88 nA and the swing up to 0.98 V at 125 C), against
+     - ``hand_analysis.current_table`` with the card's TC (Icp up to 88 nA and the swing up to 0.98 V at 125 C), against
        the windows of ``benches/mirror_window.sp`` (``doc/design.rst``, Channel).
 
 The review found these cases held, on the extracted cells:

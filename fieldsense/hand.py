@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import cells, sizing, tech
+from .channel import hand_analysis
 
 FACTOR = 2.0      # a hand figure and its simulation must agree within this, either way, and in sign
 BENCHES = ("ref_dc", "vi_dc")
@@ -48,8 +49,8 @@ def simulated(figures, cp, inputs):
     return {
         "vbg": figures["vbg_v"], "ims": ims, "ios": ios, "icp_low": low, "icp_high": high,
         "isen_low": low * inputs + ios, "isen_high": high * inputs + ios,
-        "slope": sizing.SW_HIGH * figures["icp_slope_na_per_v"] * 1e-9 / ims,
-        "swing": high * sizing.SW_HIGH / cp,
+        "slope": hand_analysis.SW_HIGH * figures["icp_slope_na_per_v"] * 1e-9 / ims,
+        "swing": high * hand_analysis.SW_HIGH / cp,
     }
 
 
@@ -89,7 +90,7 @@ def compare(kit, folder):
     for bench, names in NAMES.items():
         figures.update(printed(Path(folder) / bench / "spec" / bench / "tt" / "run.log", names))
     cp = cells.CAP_TARGET
-    design = sizing.channel(kit)
+    design = hand_analysis.channel(kit)
     expected = hand(design, cp)
     measured = simulated(figures, cp, design.k_inputs)
     lines, misses = [], []
@@ -104,7 +105,7 @@ def compare(kit, folder):
 def compare_transfer(kit, log):
     """The line of the slope by hand against the transfer bench's least-squares slope, and whether it differs."""
     measured = printed(log, ("slope_us_per_mv",))["slope_us_per_mv"] * 1e-3
-    expected = sizing.channel(kit).slope
+    expected = hand_analysis.channel(kit).slope
     ok = agrees(measured, expected)
     verdict = "agree" if ok else "DIFFER"
     line = f"transfer slope: {measured * 1e3:.4g} us/mV simulated, {expected * 1e3:.4g} by hand, {verdict}"
@@ -115,7 +116,7 @@ def compare_transfer(kit, log):
 # Tpw = Tch (k/kms)(3 Vsen/VBG - 1) and FS = slope x 600 mV, so a relative change x of VBG moves Tpw at Vsen by
 # -(Vsen/600 mV) x of FS; R2/R1 cancels. The slope goes as 1/VBG.
 SHIFT_VSEN = 0.8             # V, where the temperature bench reads Tpw
-FULL_SCALE = sizing.SENSE[1] - sizing.SENSE[0]   # V of Vsen over the input range
+FULL_SCALE = hand_analysis.SENSE[1] - hand_analysis.SENSE[0]   # V of Vsen over the input range
 TEMPERATURE_POINTS = (27.0, -40.0, 125.0)   # C, in the bench's order
 SUPPLY_POINTS = (3.3, 2.7, 3.6)             # V, in the bench's order
 

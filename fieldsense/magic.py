@@ -38,7 +38,7 @@ def export(canvas, magicrc, folder, devices):
     library = Library(name=canvas.kit.LIBNAME)
     library.append(ordered(canvas))
     body = laygo2.interface.magic.export(library, cellname=canvas.name, libpath=str(folder / "mag"), scale=0.001,
-                                         tech_library="sky130A")
+                                         tech_library=canvas.kit.PDK)
     cell = f"{canvas.kit.LIBNAME}_{canvas.name}"
     gds = (folder / f"{canvas.name}.gds").resolve()
     (folder / "mag" / canvas.kit.LIBNAME).mkdir(parents=True, exist_ok=True)

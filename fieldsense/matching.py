@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import cells, sizing, tech
+from .channel import hand_analysis
 
 FACTOR = 2.0     # a hand figure and its Monte Carlo must agree within this, either way
 MIRROR_ROWS = {"mirror_mc_10n": 10e-9, "mirror_mc_50n": 50e-9, "mirror_mc_70n": 70e-9}   # A in each unit
@@ -26,7 +27,7 @@ def hand_figures(kit):
     for row, (string, reference) in RESISTOR_ROWS.items():
         figures[row] = sizing.resistor_ratio_sigma(kit, resistor.w, resistor.l, cells.RES_STRINGS[string],
                                                    cells.RES_STRINGS[reference])
-    figures[SLOPE_ROW] = sizing.budget(kit)[1]
+    figures[SLOPE_ROW] = hand_analysis.budget(kit)[1]
     return figures
 
 

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from fieldsense import hand, sizing, tech
+from fieldsense import hand, tech
+from fieldsense.channel import hand_analysis
 
 CASES = Path(__file__).parent / "cases" / "hand"
 TEMPERATURE = CASES / "temperature_tt.txt"
@@ -33,7 +34,7 @@ def run(kit_name, transfer, folder, temperature=TEMPERATURE, supply=SUPPLY):
 
 def figures_by_hand(kit):
     """The figures that the benches would print if the circuit were exactly its hand analysis."""
-    design = sizing.channel(kit)
+    design = hand_analysis.channel(kit)
     low, high = design.charge_currents
     return {"vbg_v": design.vbg, "ims_na": design.ims * 1e9, "ios_ua": design.core * 1e6, "icp_low_na": low * 1e9,
             "icp_high_na": high * 1e9, "icp_slope_na_per_v": (high - low) / 0.6 * 1e9}
@@ -116,7 +117,7 @@ def test_missing_log_and_unknown_kit_fail(tmp_path, capsys):
 
 def test_pass_line(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
-    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
+    transfer = write_transfer(tmp_path, hand_analysis.channel(kit).slope * 1e3)
     assert run(kit.NAME, transfer, tmp_path) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == f"HAND PASS {kit.NAME}"
@@ -128,13 +129,13 @@ def test_pass_line(kit, tmp_path, capsys):
 # 0.5e-3 * 0.8 * 3 / 1.2 = 1.0e-3 s/V, 1.0 us/mV.
 
 def test_transfer_slope_formula_at_one_point():
-    assert sizing.SW_HIGH * (20 / 25) * 3 / 1.2 == pytest.approx(1.0e-3)
+    assert hand_analysis.SW_HIGH * (20 / 25) * 3 / 1.2 == pytest.approx(1.0e-3)
 
 
 @pytest.mark.parametrize("scale, ok", [(1.0, True), (1.999, True), (1 / 1.999, True), (2.001, False),
                                        (1 / 2.001, False), (-1.0, False)])
 def test_transfer_slope_against_hand(kit, tmp_path, scale, ok):
-    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3 * scale)
+    transfer = write_transfer(tmp_path, hand_analysis.channel(kit).slope * 1e3 * scale)
     line, agrees = hand.compare_transfer(kit, transfer)
     assert agrees is ok
     assert line.endswith("agree" if ok else "DIFFER")
@@ -142,7 +143,7 @@ def test_transfer_slope_against_hand(kit, tmp_path, scale, ok):
 
 def test_transfer_slope_fails_the_run(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
-    transfer = write_transfer(tmp_path, -sizing.channel(kit).slope * 1e3)
+    transfer = write_transfer(tmp_path, -hand_analysis.channel(kit).slope * 1e3)
     assert run(kit.NAME, transfer, tmp_path) == 1
     assert capsys.readouterr().out.splitlines()[-1] == f"HAND FAIL transfer_slope {kit.NAME}"
 
@@ -252,14 +253,14 @@ def test_missing_log_or_figure_printed_twice_fails(tmp_path, bench, line):
 
 def test_temperature_fails_the_run(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
-    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
+    transfer = write_transfer(tmp_path, hand_analysis.channel(kit).slope * 1e3)
     assert run(kit.NAME, transfer, tmp_path, temperature=CASES / "temperature_cold_larger_differs.txt") == 1
     assert capsys.readouterr().out.splitlines()[-1] == f"HAND FAIL temp_shift {kit.NAME}"
 
 
 def test_supply_is_a_listed_miss(kit, tmp_path, capsys):
     write_logs(tmp_path, figures_by_hand(kit))
-    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
+    transfer = write_transfer(tmp_path, hand_analysis.channel(kit).slope * 1e3)
     assert run(kit.NAME, transfer, tmp_path, supply=CASES / "supply_high_larger_differs.txt") == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == f"HAND PASS {kit.NAME}"
@@ -269,7 +270,7 @@ def test_supply_is_a_listed_miss(kit, tmp_path, capsys):
 @pytest.mark.parametrize("option", ["temperature", "supply"])
 def test_missing_temperature_or_supply_log_fails_the_run(kit, tmp_path, capsys, option):
     write_logs(tmp_path, figures_by_hand(kit))
-    transfer = write_transfer(tmp_path, sizing.channel(kit).slope * 1e3)
+    transfer = write_transfer(tmp_path, hand_analysis.channel(kit).slope * 1e3)
     assert run(kit.NAME, transfer, tmp_path, **{option: tmp_path / "absent.log"}) == 1
     out = capsys.readouterr().out
     assert out.startswith(f"HAND ERROR {kit.NAME}:") and "PASS" not in out

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from fieldsense import matching, sizing, tech
+from fieldsense.channel import hand_analysis
 
 CASES = Path(__file__).parent / "cases" / "matching"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -116,7 +117,7 @@ def test_resistor_sigma_refuses_a_bad_size(kit, w, l, units, reference):
 # on SKY130 0.434, 0.391, 0.195, 0.465 and 0.134 % give 0.783 %, which a measured 0.70 % meets.
 
 def test_slope_figure_is_the_budget_total(kit):
-    rows, total = sizing.budget(kit)
+    rows, total = hand_analysis.budget(kit)
     assert matching.hand_figures(kit)["mc_slope"] == pytest.approx(math.sqrt(sum(sigma ** 2 for _, sigma in rows)))
     assert 0.005 < total < 0.01
 

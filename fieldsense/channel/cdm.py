@@ -1,4 +1,4 @@
-from .. import capacitors, sizing, switches
+from .. import capacitors, switches
 from ..topology import Circuit, Subckt
 from .amplifier import ota
 
@@ -7,6 +7,9 @@ PORTS = ("VDD", "VSS", "VC", "ICP", "IMS", "IPRE", "IDIS", "CHG", "CHGB", "DIS",
          "FASTB", "PB")
 # Each current with the control that sends it to Cp; otherwise it flows into the dummy node
 STEERED = (("ICP", "CHG"), ("IMS", "DIS"), ("IPRE", "PRE"), ("IDIS", "FAST"))
+# Cp units on the dummy node. Its own few femtofarads put the follower's output pole above its mirror poles, and it
+# rang at about 15 MHz; about 1 pF brings its unity gain near 4 MHz, under the mirrors' 12 MHz.
+DUMMY_CAP_UNITS = 5
 
 
 def circuit(design, shape):
@@ -21,7 +24,7 @@ def circuit(design, shape):
 
     top.add("cp", ("VC", "VSS"), cap.name)
     top.add("follower", ("dummy", "VC", "dummy", "PB", "VDD", "VSS"), follower.name)
-    for index in range(sizing.DUMMY_CAP_UNITS):
+    for index in range(DUMMY_CAP_UNITS):
         top.add(f"cd{index}", ("dummy", "VSS"), unit["cap"].kind, **unit["cap"].sizes)
     for current, control in STEERED:
         name = current[1:].lower()

@@ -1,8 +1,9 @@
-from .. import primitives, sizing
+from .. import primitives
 from ..topology import Circuit, Subckt
 
 TITLE = "comparator: PMOS preamplifier on the common-centroid pair, a second gain stage and two inverters"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "OUTB", "PB")
+COMPARATOR_TAIL = 2           # PB units, 1 uA a side of the pair
 
 
 def circuit(design):
@@ -15,7 +16,7 @@ def circuit(design):
     n, p = unit["logic_n"], unit["logic_p"]
 
     # PREAMPLIFIER
-    for index in range(sizing.COMPARATOR_TAIL):
+    for index in range(COMPARATOR_TAIL):
         top.add(f"tail{index}", ("tail", "PB", "VDD", "VDD"), pbias.kind, **pbias.sizes)
     top.add("pair", ("INP", "INN", "da", "x", "tail", "VDD"), pair.name)
     top.add("na", ("da", "da", "VSS", "VSS"), load.kind, **load.sizes)

@@ -1,4 +1,4 @@
-from .. import primitives, sizing
+from .. import primitives
 from ..topology import Circuit, Subckt
 from .amplifier import ota
 
@@ -7,10 +7,12 @@ PORTS = ("VDD", "VSS", "VBG", "VR", "IMS", "IOS", "IPRE", "IDIS", "PB", "NB")
 # The core's loop closes through the amplifier alone, so a loop-gain bench can break it at the amplifier's inputs.
 CORE_PORTS = ("A", "B", "PBIAS") + PORTS
 PNP_RATIO = 8                 # emitters of Q2 to the one of Q1
+KILLERS = 4                   # nhv of the NB unit's size, gated by VBG, that hold the start-up off
+PBIAS_UNITS = 4               # Cp units from PBIAS to VDD, the core loop's dominant pole
 
 
 def circuit(design):
-    """The reference module of the channel, sized by design (sizing.Channel)."""
+    """The reference module of the channel, sized by design (hand_analysis.Channel)."""
     unit = design.units
     result = Circuit("reference")
     amplifier = result.add(ota("reference_ota", unit["core_pair"], unit["core_load"], unit["core_top"], unit["core_tail"]))
@@ -31,14 +33,23 @@ def circuit(design):
     top.add("ra", ("A", "VSS", "VSS"), "rpoly", **unit["res"].sizes, stack=design.sizes["r2"])
     top.add("rb", ("B", "VSS", "VSS"), "rpoly", **unit["res"].sizes, stack=design.sizes["r2"])
 
+    # The core loop rang up from its operating point at SG13G2 ff_cold, growing to VBG swings of 0.4 V at about
+    # 385 kHz, with PBIAS loaded by the copies' gates alone. About 0.8 pF from PBIAS to VDD sets the dominant pole
+    # there, and a 1 nA kick then dies away at every corner of both kits.
+    for index in range(PBIAS_UNITS):
+        top.add(f"pc{index}", ("PBIAS", "VDD"), unit["cap"].kind, **unit["cap"].sizes)
+
     # START-UP
     # While VBG is low, K is pulled up and the start-up device pulls the core's gates down. A core held at a few
     # nanoamperes, where both branches look like R2 alone and the amplifier's offset decides, keeps VBG near 50 mV,
-    # so the start-up holds on through it.
+    # so the start-up holds on through it. Below about 0.9 V the weak pull-up carries picoamperes, and K lagged a
+    # 100 us supply ramp at a tenth of VDD, so the start-up fired late and all at once. A Cp unit to VDD carries K
+    # up with the supply.
     weak, kick = unit["weak"], unit["kick"]
     top.add("su", ("PBIAS", "k", "VSS", "VSS"), kick.kind, **kick.sizes)
     top.add("kp", ("k", "VSS", "VDD", "VDD"), weak.kind, **weak.sizes)
-    for index in range(sizing.KILLERS):
+    top.add("kc", ("k", "VDD"), unit["cap"].kind, **unit["cap"].sizes)
+    for index in range(KILLERS):
         top.add(f"kn{index}", ("k", "VBG", "VSS", "VSS"), unit["nbias"].kind, **unit["nbias"].sizes)
 
     # VBG AND VR

@@ -86,9 +86,11 @@ def circuit(design):
 
     # POWER-GOOD
     # The latches are held clear until VBG is up, so that after power-up the reset sequence starts from its first
-    # step. The pull-up is weak because the NMOS on VBG stays on for good.
+    # step. The pull-up is weak because the NMOS on VBG stays on for good, so a Cp unit to VDD carries STARTING up
+    # with a fast supply ramp, as K in the reference module.
     weak, sense = unit["weak"], unit["nbias"]
     top.add("pgp", ("starting", "VSS", "VDD", "VDD"), weak.kind, **weak.sizes)
+    top.add("pgc", ("starting", "VDD"), unit["cap"].kind, **unit["cap"].sizes)
     top.add("pgn", ("starting", "VBG", "VSS", "VSS"), sense.kind, **sense.sizes)
     inv("ip1", "starting", "pgood")
     inv("ip2", "pgood", "startb")

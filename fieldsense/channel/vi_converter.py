@@ -7,7 +7,7 @@ PORTS = ("VDD", "VSS", "VSEN", "IOS", "ICP", "PB")
 
 
 def circuit(design):
-    """The V-I converter of the channel, sized by design (sizing.Channel)."""
+    """The V-I converter of the channel, sized by design (hand_analysis.Channel)."""
     unit = design.units
     result = Circuit("vi_converter")
     amplifier = result.add(ota("vi_ota", unit["vi_pair"], unit["vi_load"], unit["vi_top"], unit["pbias"]))

@@ -5,6 +5,7 @@ from .. import abstract, magic
 from .common import Device, KitError, check_range, kit_root, size_name
 
 NAME = "sky130"
+PDK = "sky130A"               # the kit's folder under PDK_ROOT, and the technology of Magic's cells
 LIBNAME = "fs"
 GRID = 5                      # nm
 PLACEMENT_PITCH = 5           # nm
@@ -27,7 +28,7 @@ L_MIN = {"nhv": 0.5, "phv": 0.5}   # um, lmin of the kit's generators
 
 
 def _root():
-    return kit_root("sky130A")
+    return kit_root(PDK)
 
 
 def spice_models(corner="tt"):
@@ -150,7 +151,7 @@ def tap_bar(canvas, box, kind):
 # DEVICES
 
 def _magicrc():
-    return _root() / "magic" / "sky130A.magicrc"
+    return _root() / "magic" / f"{PDK}.magicrc"
 
 
 DEVICE_PROC = """

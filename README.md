@@ -13,6 +13,8 @@ make        # builds every netlist and layout of both kits into build/, creating
 make test   # runs the unit tests, the guard-ring check, signoff run on both configurations, and the matching and hand checks
 ```
 
+With 4 cores or more, `make test` runs the two signoff runs side by side, each on half of the cores.
+
 `signoff run signoff/channel_sky130.toml` and `signoff run signoff/channel_sg13g2.toml` are the sign-off. Only a
 last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`; `make test` accepts it and stops on `FAIL` or `ERROR`. CI runs `.ci/run`, which installs what it
@@ -49,8 +51,8 @@ sign.
 
 ## Hand analysis
 
-`python -m fieldsense.sizing --kit <kit>` prints the channel's hand analysis: ratios, the bandgap core, every unit,
-the currents over temperature, the mismatch budget, the area and the cost of a conversion. The reference module and
+`python -m fieldsense.channel.hand_analysis --kit <kit>` prints the channel's hand analysis: ratios, the bandgap
+core, every unit, the currents over temperature, the mismatch budget, the area and the cost of a conversion. The reference module and
 the V-I converter take every size from it. `make check-hand` runs the `ref_dc` and `vi_dc` benches on the
 schematics at tt, reads the transfer, temperature and supply benches' tt runs from the signoff run before it, and
 prints `HAND FAIL` where VBG, Ims, Ios, Isen, Icp, the slope of Icp or of the transfer, or the Vc swing differs from
@@ -68,9 +70,16 @@ it prints nothing where GEOUT is high in reset or a pulse does not start within 
 gives the delay from Vc crossing Vr to the GEOUT fall. `supply` gives the change of the two-point slope at 2.7 and
 3.6 V against 3.3 V, `temperature` the shift of the width at 0.8 V at -40 and 125 C against 27 C, `startup` the
 first conversion's error after a 100 us supply ramp from Vc at 0 V and at VDD, and `mc` the two-point slope of one
-mismatch sample, which signoff draws 30 times at tt. These four run RESET at 500 Hz, low for 0.25 ms, to halve the
-cost of a conversion. `comparator_step` is a study of the comparator alone at 1 mV overdrive.
-tests/test_channel_benches.py runs the measured decks on an ideal stand-in.
+mismatch sample, which signoff draws 30 times at tt. `comparator_step` is a study of the comparator alone at 1 mV
+overdrive.
+
+CI runs the short form of each bench. `transfer`, `comparator` and `startup` simulate each conversion only over its
+own window, from the SW fall that starts the reset sequence to 10 us after the pulse. `mc` and `supply` take the
+two-point slope from the currents and the capacitance on VC, which the bench holds, at the middle of each
+conversion's swing. The full forms in benches/full/ are the benches as they were before, and `make characterise`
+runs them outside CI at every corner, with the Monte Carlo's 30 samples; the datasheets and the design notes take
+their figures from that run. `temperature` has one form. tests/test_channel_benches.py runs every form on an ideal
+stand-in.
 
 ## Studies
 
