@@ -1,4 +1,4 @@
-channel comparator, short form: delay from Vc crossing Vr to the GEOUT fall, in one conversion at Vsen 0.8 V
+channel comparator, short form: delay from Vc crossing Vr to the GEOUT fall, on a discharge by Ims alone
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -6,15 +6,15 @@ xdut vdd vss vsen reset sw geout pwm_channel
 Cload geout vss 1p
 
 * SEQUENCE
-* The transfer bench's window: SW high at the operating point and falling at 20 us, RESET released 0.25 ms later,
-* the charge from the SW rise at 0.52 ms to its fall at 1.02 ms, and the discharge at Ims alone brings Vc down
-* through Vr at the nominal slope.
-Vsw sw 0 pulse({vdd} 0 20u 100n 100n 0.4999m 1m)
-Vreset reset 0 pwl(0 0 270u 0 270.1u {vdd})
+* Only the discharge that ends a pulse is simulated. RESET low at the operating point clears the flip-flops, and SW
+* high holds the reset latches clear, so Vc stays where the operating point sets it, about 0.1 V above Vr. After the
+* release at 10 us, SW falls at 15 us, and its rise at 20 us sets Q1, so Icp lifts Vc by about 36 mV at Vsen 0.8 V.
+* The SW fall at 60 us sets Q2, and Ims alone then brings Vc down through Vr at the nominal slope, about 100 us
+* later.
+Vsw sw 0 pwl(0 {vdd} 15u {vdd} 15.1u 0 20u 0 20.1u {vdd} 60u {vdd} 60.1u 0)
+Vreset reset 0 pwl(0 0 10u 0 10.1u {vdd})
 Vsen vsen 0 0.8
-
-* The operating point holds Vc above Vr, from where the reset sequence always ends at the falling trip.
-.ic v(xdut.vc)=1.2
+.ic v(xdut.vc)=0.9
 
 * At the 2 us cap, trapezoidal steps of tens of nanoseconds let a latch of the logic settle in its other state
 * within one step. Gear with a tight truncation tolerance keeps the steps short where the logic switches, and on
@@ -28,8 +28,8 @@ let half = @vdd[dc] / 2
 
 * The run pauses 30 us after the SW fall that ends the charge, again at the first point past the pulse's fall, and
 * stops 20 us later, so a crossing of Vr that comes after the fall is still seen.
-stop when time gt 1.05m
-tran 10n 2.27m 0 2u
+stop when time gt 90u
+tran 10n 0.6m 0 2u
 delete all
 stop when v(geout) lt $&half
 resume

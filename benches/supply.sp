@@ -15,10 +15,11 @@ Cload geout vss 1p
 Vforce xdut.vc 0 pwl(0 0.86 80u 0.86 85u 1.2 170u 1.2 210u 1.24 250u 1.24 290u 1.2 295u 1.2 300u 0.86)
 
 * SEQUENCE
-* RESET low at the operating point clears the flip-flops. After the release at 10 us, the SW rise at 20 us sets Q1,
-* so Icp flows into VC, and the SW fall at 215 us sets Q2, so Ims flows out of it while the comparator reads VC above
-* Vr. Vsen moves from 0.5 to 1.1 V at 80 us.
-Vsw sw 0 pwl(0 0 20u 0 20.1u {supply} 215u {supply} 215.1u 0)
+* RESET low at the operating point clears the flip-flops, and SW high holds the reset latches clear, so no reset
+* current is steered to VC. SW falls after the release at 10 us, and its rise at 20 us sets Q1, so Icp flows into
+* VC. The SW fall at 215 us sets Q2, so Ims flows out of VC while the comparator reads it above Vr. Vsen moves from
+* 0.5 to 1.1 V at 80 us.
+Vsw sw 0 pwl(0 {supply} 15u {supply} 15.1u 0 20u 0 20.1u {supply} 215u {supply} 215.1u 0)
 Vreset reset 0 pwl(0 0 10u 0 10.1u {supply})
 Vsen vsen 0 pwl(0 0.5 80u 0.5 85u 1.1)
 

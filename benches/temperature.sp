@@ -16,14 +16,19 @@ Cload geout vss 1p
 * RESET is low for 0.25 ms, longer than the 0.2 ms within which the reset sequence must end (C3). Each release comes
 * 0.25 ms before an SW rise, and a pulse of up to 1 ms fits before RESET falls. Conversion i runs from 0.25 + 2i to
 * 2 + 2i ms, and a pulse must end 10 us before RESET falls.
-Vsw sw 0 pulse(0 {vdd} 0.5m 100n 100n 0.4999m 1m)
+Vsw sw start pulse(0 {vdd} 0.5m 100n 100n 0.4999m 1m)
 Vreset reset 0 pulse(0 {vdd} 0.25m 100n 100n 1.7499m 2m)
 
+* SW is also high for the first 20 us, so the operating point has the reset latches clear and no reset current on
+* Cp, and the reset sequence runs from the SW fall at 20 us, 0.23 ms before the first release. With SW low there,
+* ngspice found no operating point of SG13G2 at ff_cold once the reference carried its Cp units on K and PBIAS.
+Vstart start 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
+
 * VSEN STEPS
-* 0.8 V first, then the end points of the transfer for full scale at 27 C, each changed 0.45 ms before its SW rise.
-* Runs 0, 1 and 2 are at 27, -40 and 125 C, and at -40 and 125 C only the first conversion is run. Each run stops
-* about 0.2 ms after its last pulse can have ended.
-Vsen vsen 0 pwl(0 0.8 2.05m 0.8 2.055m 1.1 4.05m 1.1 4.055m 0.5)
+* 0.8 V first, then 1.1 V for full scale at 27 C, changed 0.45 ms before its SW rise. Runs 0, 1 and 2 are at 27,
+* -40 and 125 C, and at -40 and 125 C only the first conversion is run. Each run stops about 0.2 ms after its last
+* pulse can have ended, and at 1.1 V a pulse of up to 0.95 ms fits.
+Vsen vsen 0 pwl(0 0.8 2.05m 0.8 2.055m 1.1)
 
 * The operating point holds Vc above Vr, close enough that Ims brings it to the falling trip before the first
 * release.
@@ -45,8 +50,8 @@ foreach run 0 1 2
   let count = 1
   let stop = 1.6e-3
   if $run = 0
-    let count = 3
-    let stop = 5.3e-3
+    let count = 2
+    let stop = 3.95e-3
   end
   tran 10n $&stop 0 2u
   let half = v(vdd)[length(time) - 1] / 2
@@ -109,7 +114,7 @@ foreach run 0 1 2
   set width_{$run} = "$&width_us"
   set vbg_{$run} = "$&vbg_v"
   if $run = 0
-    let slope = (widths[1] - widths[2]) / (vsen_points[1] - vsen_points[2]) / 1e3
+    let slope = (widths[1] - widths[0]) / (vsen_points[1] - vsen_points[0]) / 1e3
     set slope_27 = "$&slope"
   end
 end

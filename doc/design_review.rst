@@ -607,9 +607,44 @@ Found while building part 3
      - On SG13G2 the startup bench's run from Vc = VDD stops at tt about 21 us into the supply ramp with a time
        step too small in the core's PNP, and at ff_cold its run from Vc = 0 V stops the same way about 27 us in
        (``.ci/run`` at commit 6059d6f). Of reltol 2e-4, gmin 1e-11 or 1e-15, itl4 50 or 100, maxord 2 and rshunt,
-       each lets some corners through the first 0.3 ms and stops others, so none was taken.
-     - Not fixed.
-     - ``channel_sg13g2:spec:startup*``, with the corners where the bench gives no figure.
+       each lets some corners through the first 0.3 ms and stops others. The PNP is only named because it was the
+       last device checked before the solution turned to NaN. K in the reference and STARTING in the sequencer
+       are pulled up by the weak 13-device stack alone, which carries picoamperes below about 0.9 V, so during the
+       ramp K sat at about a tenth of VDD and STARTING at about half. The start-up then fired all at once near
+       0.94 V at ff_cold (PBIAS fell 0.9 V in 2 us), and at tt the latches were released mid-rail with VBG at
+       0.75 mV. Over eight step caps from 1.5 to 2.2 us, the ramp stopped in 2 to 8 of 8 runs at the SG13G2
+       corners, including ss_cold, which passed in CI by the chance of its cap.
+     - One Cp unit from K to VDD and one from STARTING to VDD carry both nodes up with the supply. VBG and the
+       core current at tt are unchanged to 10 digits in both kits, and no DC path is added.
+     - ``benches/startup.sp`` at every corner in both kits (Channel rows by corner, in the design notes). The
+       ramp passed at all eight step caps at every SG13G2 corner and at four SKY130 decks, in runs of the first
+       0.12 ms not kept in the repository.
+   * - S5
+     - Found with S2: at SG13G2 ff_cold the core loop is unstable at its operating point. A 1 nA, 1 us current
+       pulse into PBIAS grows to VBG swings of 0.40 V at about 385 kHz, and the start-up bench ran out of
+       signoff's 30 minutes on the 1 ps steps it forced. The other corners damp the same pulse. PBIAS was loaded
+       by the copies' gates alone.
+     - Four Cp units, about 0.8 pF, from PBIAS to VDD set the loop's dominant pole there. With 0.2 pF the pulse
+       already dies away at ff_cold.
+     - A study deck of the reference module alone with the pulse, at every corner of both kits (not kept in the
+       repository): the ringing is gone within 40 us everywhere. ``benches/startup.sp`` gives a figure at SG13G2
+       ff_cold. The core loop's AC margin on SG13G2 is still not measured, because ``benches/ref_loop.sp`` finds
+       no operating point there (B5).
+   * - S6
+     - On SKY130, 7 of 630 Monte Carlo samples (seeds 1 to 20 and CI's) print an error at the operating point and
+       are voided: gmin stepping stalls near 3e-7 S, where the V-I loop has two states, and the Newton pass that
+       follows throws the node between two xhigh_po segments past 1e180 V, where the resistor's expression
+       overflows. SG13G2 showed none in 630 samples.
+     - ``gshunt=1e-15`` in the option line of every channel bench keeps that pass finite. Dropping noopiter,
+       nodesets of VBG and VR, itl2 of 20 or 50 and source stepping were tried and each left a failing sample in
+       one kit.
+     - The operating points of the 1,260 samples again with the shunt (no error), and the mc bench's 100 samples
+       of seeds 7 and 14 in both kits (Short form of the channel benches, in the design notes).
+   * - S7
+     - The weak pull-up of K and STARTING draws 0.38 uA at 3.6 V and SG13G2 ff_cold, against the 0.3 uA bound
+       to which the hand analysis stacks it.
+     - Not fixed. It is 2 % of the channel's supply current.
+     - Listed under ``unbuilt:study:hand_analysis``.
    * - S4
      - On SG13G2 at ss_cold, the temperature bench's first run, at 27 C with the corner's ss process, 2.7 V and
        high passives, stops at its operating point with a time step too small in the core's PNP, with Vc set to
@@ -633,6 +668,53 @@ Found while building part 3
        On SG13G2 at tt it agrees, +0.048 against +0.048 %.
      - Listed as a miss of the hand analysis; ``make check-hand`` prints it without failing.
      - ``fieldsense/hand.py`` (LISTED) and ``tests/test_hand.py``.
+
+Found while making the short forms
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - T1
+     - The Monte Carlo slope from the currents alone, Tch (Icp(1.1 V) - Icp(0.5 V)) / (0.6 V Ims) with VC held,
+       read 0.058 % above the transient slope at SKY130 tt. The charge current also charges the nodes that the
+       steering joins to VC, and the discharge current discharges other ones, so a width goes as C_off / C_on
+       (45.049 and 45.067 pF at SKY130 tt).
+     - The short form ramps VC at 1 mV/us in each state and takes both capacitances from the current that goes
+       into them.
+     - ``benches/mc.sp`` and ``benches/supply.sp`` against ``benches/full/mc.sp`` in 10 samples in both kits
+       (design notes, Short form of the channel benches).
+   * - T2
+     - With VC held at 1 V for both points, the short form still read 0.019 % above the transient slope in every
+       one of 10 SKY130 samples. Icp and Ims move with VC by 15 to 25 pA/V, and a conversion at 1.1 V swings Vc
+       well above 1 V.
+     - VC is held at the middle of each point's swing, 0.86 V at 0.5 V and 1.2 V at 1.1 V, and Ims is taken at
+       both. The 10 samples then agree within 0.0017 % on SKY130 and 0.034 % on SG13G2.
+     - As T1.
+   * - T3
+     - A window of its own for every conversion did not save time on the supply and temperature benches, which
+       already ran at 500 Hz: 255 against 240 CPU s (supply, SKY130 tt) and 240 against 214 CPU s (temperature,
+       SG13G2 tt). Every conversion pays for its logic and comparator events whatever its length.
+     - The supply bench takes its slopes as the mc bench does. The temperature bench keeps its one form.
+     - The CPU times in the design notes.
+   * - T4
+     - A run paused at the first point past the GEOUT rise printed "doAnalyses: Too many iterations without
+       convergence" there, since the logic is switching at that point. The run went on and its widths agreed with
+       the full form.
+     - Each run pauses 30 us after the SW fall instead, where nothing switches, and then at the GEOUT fall.
+     - ``benches/transfer.sp``, ``benches/comparator.sp`` and ``benches/startup.sp``.
+   * - T5
+     - One conversion window at SKY130 tt (Vsen 0.8 V) takes 2,480 accepted time points. Each SW or RESET edge
+       takes about 230 of them within 1 to 2 us, and the comparator's trips 150 to 450 each, against 500 for the
+       1 ms of quiet charge and discharge at the 2 us cap.
+     - Not fixed. The edges are where the latches need the tight truncation tolerance (P7), so a logic whose
+       phases hold a wider margin is the lever after this one.
+     - The CPU times in the design notes.
 
 Review of the change to the sequencer
 -------------------------------------

@@ -222,7 +222,8 @@ def test_supply_by_hand(tmp_path, order, form):
 
 
 # The width moves by t (T - 27) + c (T - 27)^2: 12.12 us (2.02 % FS) at 125 C with c = 0, and at -40 C with
-# t = -80 c, where 125 C moves it by 1,764 c against 9,849 c.
+# t = -80 c, where 125 C moves it by 1,764 c against 9,849 c. The bench takes full scale from 0.8 and 1.1 V, so the
+# stand-in's bow is set to 0 to keep full scale at 600 us.
 TEMPERATURE_ORDERS = {"hot": (12.12e-6 / 98, 0, 8.286 / 6), "cold": (-80 * 12.12e-6 / 9849, 12.12e-6 / 9849,
                                                                       1764 * 12.12 / 9849 / 6)}
 
@@ -230,7 +231,7 @@ TEMPERATURE_ORDERS = {"hot": (12.12e-6 / 98, 0, 8.286 / 6), "cold": (-80 * 12.12
 @pytest.mark.parametrize("order", TEMPERATURE_ORDERS)
 def test_temperature_by_hand(tmp_path, order):
     linear, square, other = TEMPERATURE_ORDERS[order]
-    found = passed(tmp_path, "temperature", TEMPERATURE, temp1=linear, temp2=square)
+    found = passed(tmp_path, "temperature", TEMPERATURE, width2=0, temp1=linear, temp2=square)
     width = 400 - 2
     hot = 98 * linear + 9604 * square
     cold = -67 * linear + 4489 * square
@@ -246,12 +247,20 @@ def test_temperature_at_the_supply_ends(tmp_path, vdd):
     stand-in's width does not follow the supply, so the shift is that at 3.3 V, and its VBG, 1 % per V, shows the
     supply at the corner's during the conversions."""
     linear, square, _ = TEMPERATURE_ORDERS["hot"]
-    code, log = run(tmp_path, "temperature", vdd=vdd, temp1=linear, temp2=square, vbg_vdd=0.01)
+    code, log = run(tmp_path, "temperature", vdd=vdd, width2=0, temp1=linear, temp2=square, vbg_vdd=0.01)
     assert code == 0 and not re.search(r"(?im)^\s*error", log), log[-2000:]
     found = figures(log, *TEMPERATURE)
     assert found["shift_pct_fs"] == pytest.approx(2.02, rel=1e-3)
     assert found["width_0_us"] == pytest.approx(398, rel=1e-4)
     assert found["vbg_0_v"] == pytest.approx(1.2 * (1 + 0.01 * (vdd - 3.3)), rel=1e-5)
+
+
+def test_temperature_full_scale_from_0v8_and_1v1(tmp_path):
+    # With the bow of 200 (u^2) us/V^2, the slope from u = 0 to 0.3 V is 1060 us/V, where 0.5 to 1.1 V gives 1000.
+    linear, square, _ = TEMPERATURE_ORDERS["hot"]
+    found = passed(tmp_path, "temperature", ("slope_27c_us_per_mv", "shift_pct_fs"), temp1=linear, temp2=square)
+    assert found == pytest.approx({"slope_27c_us_per_mv": 1.06, "shift_pct_fs": 100 * 12.12 / (1.06 * 600)},
+                                  rel=1e-3)
 
 
 # The first conversion is 6.06 us (1.01 % FS) long in one run and 3 us in the other.
@@ -334,7 +343,7 @@ def test_full_mc_inverted_geout_fails(tmp_path):
 MISSING = {
     ("supply", "full"): (1.1, "conversion 0 at 3.3 V has no pulse"),
     ("supply", "short"): (1.1, "GEOUT does not rise at the SW fall at 3.3 V"),
-    ("temperature", "short"): (0.5, "conversion 2 at 27 C has no pulse"),
+    ("temperature", "short"): (1.1, "conversion 1 at 27 C has no pulse"),
     ("startup", "full"): (1.1, "run 1, conversion 0 has no pulse"),
     ("startup", "short"): (1.1, "run 1, conversion 0 has no pulse"),
 }

@@ -9,8 +9,12 @@ Bhigh swhigh VSS v=min(max((v(SW) - v(swing) / 2) / (0.1 * v(swing)) + 0.5, 0), 
 Bu u VSS v=v(VSEN) - 0.8
 
 * STARTED LATCH
+* As Q1, it is set by an SW rise after RESET rises, not by SW already high when RESET rises: ARMED is set by SW low
+* while RESET is high.
+Carmed armed VSS 1n
+Barmed VSS armed i=1e-3 * v(run) * (1 - v(swhigh)) * (1 - v(armed)) - 0.1 * (1 - v(run)) * v(armed)
 Cstarted started VSS 1n
-Bstarted VSS started i=1e-3 * v(run) * v(swhigh) * (1 - v(started)) - 0.1 * (1 - v(run)) * v(started)
+Bstarted VSS started i=1e-3 * v(run) * v(swhigh) * (v(armed) > 0.5) * (1 - v(started)) - 0.1 * (1 - v(run)) * v(started)
 
 * TIME SINCE THE SW FALL
 * V(age) counts 1 V a millisecond of SW low after the start and holds through later SW high phases. It reads the
