@@ -71,8 +71,8 @@ check-hand: signoff
 
 test: unit check-rings signoff check-matching check-hand
 
-# The full form of the channel benches on the schematic, outside CI: at every corner, and the Monte Carlo with the
-# row's 30 samples at tt. The temperature bench has one form, which CI runs. The datasheets and the design notes take
+# The full form of the channel benches on the schematic, outside CI: at every corner, the temperature bench at the
+# corners of its row, and the Monte Carlo with the row's 30 samples at tt. The datasheets and the design notes take
 # their figures from build/characterise/. A run that fails is reported, and the others still run.
 FULL := transfer_full comparator_full supply_full startup_full
 
@@ -81,6 +81,8 @@ characterise: build
 	for kit in $(KITS); do \
 	  out=build/characterise/$$kit; \
 	  signoff sim signoff/channel_$$kit.toml $(FULL) --schematic --out $$out/corners || status=1; \
+	  signoff sim signoff/channel_$$kit.toml temperature_full --schematic --corner tt,ss_cold,ff_cold \
+	    --out $$out/temperature || status=1; \
 	  signoff sim signoff/channel_$$kit.toml mc_full --schematic --corner tt --samples 30 --out $$out/mc || status=1; \
 	done; \
 	exit $$status

@@ -1,4 +1,4 @@
-channel temperature: Tpw at 0.8 V at -40, 27 and 125 C, at the corner's process and supply
+channel temperature, short form: Tpw at 0.8 V at -40, 27 and 125 C, at the corner's process and supply
 
 * SUPPLY
 * Below 3.3 V, each run's operating point is solved at 3.3 V, and the supply falls to the corner's own in the first

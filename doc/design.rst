@@ -2016,7 +2016,7 @@ were run once on this machine from copies of the tt run's deck and are not kept.
 Supply, temperature, start-up and Monte Carlo benches
 -----------------------------------------------------
 
-These four benches run on the schematic of ``pwm_channel`` with the transfer bench's solver settings. SW runs at
+These benches are now the full forms in ``benches/full/`` (Short form of the channel benches, below). They run on the schematic of ``pwm_channel`` with the transfer bench's solver settings. SW runs at
 1 kHz as in the transfer bench, but RESET runs at 500 Hz and is low for 0.25 ms, so a conversion takes 2 ms of
 simulated time instead of 4 ms. The release still comes 0.25 ms before an SW rise, a pulse of up to 1 ms fits before
 RESET falls, and 0.25 ms is longer than the 0.2 ms within which the reset sequence must end (design review, C3).
@@ -2296,3 +2296,101 @@ SG13G2 ff_hot, 1,184 s. On 2 cores the same work needs at least 10,500 s, about 
 busy, against the 60 minutes of the budget, so make test does not fit the CI budget on 2 cores (design review, R8
 and P2). Before part 3 the same run took 1,547 s and 5,965 CPU seconds, at commits e3f32f4 and 1b36b0b.
 
+
+Short form of the channel benches
+---------------------------------
+
+CI runs a short form of each channel bench, and the benches as they stood before are kept in ``benches/full/`` as
+the full form, which ``make characterise`` runs outside CI. The short forms measure the same rows at the same
+points, corners and samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - short form
+   * - ``transfer``
+     - Each of the seven conversions runs alone. The operating point has RESET low, SW high and Vc set to 1.2 V, SW
+       falls at 20 us and starts the reset sequence, RESET rises 0.25 ms later, SW rises 0.25 ms after that and
+       runs at 1 kHz. The run stops 10 us after the pulse, and at 1.25 ms after the SW fall at the latest, where
+       RESET fell in the full form. Idd is the mean from the first SW fall to the end of the pulse.
+   * - ``comparator``
+     - Only the discharge that ends a pulse. Vc starts about 0.1 V above Vr, SW sets Q1 and then Q2 within 60 us,
+       and Ims alone brings Vc through Vr.
+   * - ``startup``
+     - SW follows the supply up and falls 50 us after the 100 us ramp ends, and RESET is released after 0.2 ms of
+       SW low, the earliest release that the datasheet is to allow after power-up. RESET then falls with every
+       second SW fall for 0.2 ms. Three conversions, and the run stops 10 us after the third pulse.
+   * - ``supply``, ``mc``
+     - No conversion is run. A bench source holds VC at the middle of each conversion's swing, 0.86 V at Vsen 0.5 V
+       and 1.2 V at 1.1 V, while SW and RESET set Q1 (charge) and then Q2 (discharge), and takes Icp and Ims as the
+       current into it. A ramp of VC at 1 mV/us in each state gives the capacitance on VC with the charge steering
+       on, C_on, and with the discharge on, C_off. A width is Tch Icp C_off / (Ims C_on), with Tch = 0.5 ms.
+   * - ``temperature``
+     - Full scale from the conversions at 0.8 and 1.1 V at 27 C, not from 0.5 and 1.1 V, so the 27 C run holds two
+       conversions instead of three. SW is high for the first 20 us (design review, S5).
+
+A run that has to end after its pulse pauses (ngspice ``stop when``) 30 us after the SW fall that starts the pulse,
+where nothing switches, again at the first time point past the GEOUT fall, and ends 10 us later. Every channel deck
+adds a shunt of 1e-15 S to every node (design review, S6).
+
+The held-VC form leaves out what does not move the slope: the comparator and logic delays, which both widths carry
+alike, and the start delay. A start delay that moved with Vsen would change the transient's slope and not this
+form's. The transient's widths exceed this form's by a delay of 0.10 to 0.12 us on SKY130, the same at both points
+within 0.01 us, and by 0.03 to 0.40 us on SG13G2 (Monte Carlo forms, below).
+
+Short form against full form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+@@FORMS@@
+
+Monte Carlo forms
+~~~~~~~~~~~~~~~~~
+
+The slope of each of the first 10 samples of CI's seed from the short form against the full form's transient,
+``signoff sim signoff/channel_<kit>.toml mc mc_full --schematic --corner tt --samples 10``, @@MCFORMSRUN@@. Both
+benches draw the same mismatch for a sample, since the bench's own elements hold no random function.
+
+@@MCFORMS@@
+
+On SG13G2 three of these samples were also run with the full form at a 0.1 us cap (1.01123, 0.998348 and
+0.995222 us/mV for samples 1, 6 and 8, against 1.01124, 0.998367 and 0.99524 at 2 us), so the SG13G2 spread is the
+held-VC form's, not the transient's. Two steps brought the form to this agreement (design review, T1 and T2).
+
+Monte Carlo of other seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+100 samples each of seeds 7 and 14, ``signoff sim signoff/channel_<kit>.toml mc --schematic --samples 100 --seed
+<seed>`` at commit 21b3224 (the mc bench and circuit as at @@FINAL@@). No run was voided.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and seed
+     - sigma/mean of the slope
+     - slope, least and greatest, us/mV
+     - CPU s
+   * - SKY130, seed 7
+     - 0.829 %
+     - 0.95339 to 0.99305
+     - 1,732
+   * - SKY130, seed 14
+     - 0.917 %
+     - 0.94974 to 0.99357
+     - 1,739
+   * - SG13G2, seed 7
+     - 0.913 %
+     - 0.98943 to 1.0309
+     - 3,149
+   * - SG13G2, seed 14
+     - 0.750 %
+     - 0.98848 to 1.0266
+     - 3,241
+
+All four lie under the row's 1.333 %, and above the budget's 1.0 % in none. The CPU seconds are those of
+``/usr/bin/time`` around each run of 100 samples on 2 cores, with the four runs side by side.
+
+Cost
+~~~~
+
+@@COST@@

@@ -228,10 +228,11 @@ TEMPERATURE_ORDERS = {"hot": (12.12e-6 / 98, 0, 8.286 / 6), "cold": (-80 * 12.12
                                                                       1764 * 12.12 / 9849 / 6)}
 
 
+@BOTH
 @pytest.mark.parametrize("order", TEMPERATURE_ORDERS)
-def test_temperature_by_hand(tmp_path, order):
+def test_temperature_by_hand(tmp_path, order, form):
     linear, square, other = TEMPERATURE_ORDERS[order]
-    found = passed(tmp_path, "temperature", TEMPERATURE, width2=0, temp1=linear, temp2=square)
+    found = passed(tmp_path, "temperature", TEMPERATURE, form=form, width2=0, temp1=linear, temp2=square)
     width = 400 - 2
     hot = 98 * linear + 9604 * square
     cold = -67 * linear + 4489 * square
@@ -241,13 +242,15 @@ def test_temperature_by_hand(tmp_path, order):
     assert min(abs(hot), abs(cold)) * 1e6 / 6 == pytest.approx(other, rel=1e-3)
 
 
+@BOTH
 @pytest.mark.parametrize("vdd", [2.7, 3.6])
-def test_temperature_at_the_supply_ends(tmp_path, vdd):
+def test_temperature_at_the_supply_ends(tmp_path, vdd, form):
     """Below 3.3 V the bench's supply falls to the corner's in its first 10 us, and at 3.6 V it stays there. The
     stand-in's width does not follow the supply, so the shift is that at 3.3 V, and its VBG, 1 % per V, shows the
     supply at the corner's during the conversions."""
     linear, square, _ = TEMPERATURE_ORDERS["hot"]
-    code, log = run(tmp_path, "temperature", vdd=vdd, width2=0, temp1=linear, temp2=square, vbg_vdd=0.01)
+    code, log = run(tmp_path, "temperature", vdd=vdd, form=form, width2=0, temp1=linear, temp2=square,
+                    vbg_vdd=0.01)
     assert code == 0 and not re.search(r"(?im)^\s*error", log), log[-2000:]
     found = figures(log, *TEMPERATURE)
     assert found["shift_pct_fs"] == pytest.approx(2.02, rel=1e-3)
@@ -255,11 +258,14 @@ def test_temperature_at_the_supply_ends(tmp_path, vdd):
     assert found["vbg_0_v"] == pytest.approx(1.2 * (1 + 0.01 * (vdd - 3.3)), rel=1e-5)
 
 
-def test_temperature_full_scale_from_0v8_and_1v1(tmp_path):
-    # With the bow of 200 (u^2) us/V^2, the slope from u = 0 to 0.3 V is 1060 us/V, where 0.5 to 1.1 V gives 1000.
+# With the bow of 200 u^2 us/V^2, the slope from u = 0 to 0.3 V, which the short form takes, is 1060 us/V, and the
+# slope from u = -0.3 to 0.3 V of the full form is 1000 us/V.
+@pytest.mark.parametrize("form, slope", [("short", 1.06), ("full", 1.0)])
+def test_temperature_full_scale_by_form(tmp_path, form, slope):
     linear, square, _ = TEMPERATURE_ORDERS["hot"]
-    found = passed(tmp_path, "temperature", ("slope_27c_us_per_mv", "shift_pct_fs"), temp1=linear, temp2=square)
-    assert found == pytest.approx({"slope_27c_us_per_mv": 1.06, "shift_pct_fs": 100 * 12.12 / (1.06 * 600)},
+    found = passed(tmp_path, "temperature", ("slope_27c_us_per_mv", "shift_pct_fs"), form=form, temp1=linear,
+                   temp2=square)
+    assert found == pytest.approx({"slope_27c_us_per_mv": slope, "shift_pct_fs": 100 * 12.12 / (slope * 600)},
                                   rel=1e-3)
 
 
@@ -324,6 +330,7 @@ def test_short_mc_faults_fail(tmp_path, knobs, reason):
 INVERTED = {
     ("supply", "full"): "GEOUT is high while RESET is low at 3.3 V",
     ("supply", "short"): "GEOUT does not rise at the SW fall at 3.3 V",
+    ("temperature", "full"): "GEOUT is high while RESET is low at 27 C",
     ("temperature", "short"): "GEOUT is high while RESET is low at 27 C",
     ("startup", "full"): "run 0: GEOUT is high while RESET is low",
     ("startup", "short"): "run 0: GEOUT is high while RESET is low",
@@ -343,6 +350,7 @@ def test_full_mc_inverted_geout_fails(tmp_path):
 MISSING = {
     ("supply", "full"): (1.1, "conversion 0 at 3.3 V has no pulse"),
     ("supply", "short"): (1.1, "GEOUT does not rise at the SW fall at 3.3 V"),
+    ("temperature", "full"): (0.5, "conversion 2 at 27 C has no pulse"),
     ("temperature", "short"): (1.1, "conversion 1 at 27 C has no pulse"),
     ("startup", "full"): (1.1, "run 1, conversion 0 has no pulse"),
     ("startup", "short"): (1.1, "run 1, conversion 0 has no pulse"),
@@ -400,9 +408,10 @@ def test_damaged_mc_log_fails(mc_log, edit):
         figures(edit(mc_log), *MC_SHORT)
 
 
-def test_vbg_by_temperature(tmp_path):
+@BOTH
+def test_vbg_by_temperature(tmp_path, form):
     # VBG moves 1e-4 a C, so it reads 1.2 (1 - 67e-4) at -40 C and 1.2 (1 + 98e-4) at 125 C.
-    found = passed(tmp_path, "temperature", ("vbg_0_v", "vbg_1_v", "vbg_2_v"), vbg_temp=1e-4)
+    found = passed(tmp_path, "temperature", ("vbg_0_v", "vbg_1_v", "vbg_2_v"), form=form, vbg_temp=1e-4)
     assert found == pytest.approx({"vbg_0_v": 1.2, "vbg_1_v": 1.2 * (1 - 67e-4), "vbg_2_v": 1.2 * (1 + 98e-4)},
                                   rel=1e-5)
 

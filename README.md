@@ -30,9 +30,10 @@ them beside it.
 
 | folder | contents |
 |---|---|
-| fieldsense/ | kit modules (tech/), device abstracts, the laygo2 canvas, primitives (mirror, pair, ring, resistor and capacitor arrays, transmission gate), test cells, topology, sizing, checks, study post steps |
+| fieldsense/ | kit modules (tech/), device abstracts, the laygo2 canvas, primitives (mirror, pair, ring, resistor and capacitor arrays, transmission gate), test cells, topology, library unit sizing, checks, study post steps |
+| fieldsense/channel/ | the channel's blocks, one module a block, and its hand analysis |
 | netlists/ | kit-neutral SPICE of each cell, written by `make netlists` from fieldsense/cells.py |
-| benches/ | ngspice decks with a title line, as signoff reads them: the Monte Carlo rows, the sizing tests' decks and the studies |
+| benches/ | ngspice decks with a title line, as signoff reads them: the channel benches' short forms, the Monte Carlo rows, the sizing tests' decks and the studies; benches/full/ holds the channel benches' full forms |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, layout notes and the design review |
 | tests/ | pytest; cases/ holds our own test inputs, faults/ the planted faults |
@@ -52,15 +53,15 @@ sign.
 ## Hand analysis
 
 `python -m fieldsense.channel.hand_analysis --kit <kit>` prints the channel's hand analysis: ratios, the bandgap
-core, every unit, the currents over temperature, the mismatch budget, the area and the cost of a conversion. The reference module and
-the V-I converter take every size from it. `make check-hand` runs the `ref_dc` and `vi_dc` benches on the
-schematics at tt, reads the transfer, temperature and supply benches' tt runs from the signoff run before it, and
-prints `HAND FAIL` where VBG, Ims, Ios, Isen, Icp, the slope of Icp or of the transfer, or the Vc swing differs from
-the hand figure by more than a factor of 2 either way, or in sign. The same holds for the shift of Tpw at 0.8 V over
-temperature and for the slope's change over supply, each worked by hand from the bench's own VBG at the point where
-VBG moves more: Tpw moves by -0.8/0.6 % FS per % of VBG, and the slope goes as 1/VBG. The supply comparison is a
-listed miss, printed with its verdict but not failing the run, because the mirrors and the V-I converter follow VDD
-as well as VBG.
+core, every unit, the currents over temperature, the mismatch budget, the area and the cost of a conversion. The
+reference module and the V-I converter take every size from it. `make check-hand` runs the `ref_dc` and `vi_dc`
+benches on the schematics at tt, reads the transfer, temperature and supply benches' tt runs from the signoff run
+before it, and prints `HAND FAIL` where VBG, Ims, Ios, Isen, Icp, the slope of Icp or of the transfer, or the Vc
+swing differs from the hand figure by more than a factor of 2 either way, or in sign. The same holds for the shift
+of Tpw at 0.8 V over temperature and for the slope's change over supply, each worked by hand from the bench's own
+VBG at the point where VBG moves more: Tpw moves by -0.8/0.6 % FS per % of VBG, and the slope goes as 1/VBG. The
+supply comparison is a listed miss, printed with its verdict but not failing the run, because the mirrors and the
+V-I converter follow VDD as well as VBG.
 
 ## Channel benches
 
@@ -73,13 +74,13 @@ first conversion's error after a 100 us supply ramp from Vc at 0 V and at VDD, a
 mismatch sample, which signoff draws 30 times at tt. `comparator_step` is a study of the comparator alone at 1 mV
 overdrive.
 
-CI runs the short form of each bench. `transfer`, `comparator` and `startup` simulate each conversion only over its
-own window, from the SW fall that starts the reset sequence to 10 us after the pulse. `mc` and `supply` take the
-two-point slope from the currents and the capacitance on VC, which the bench holds, at the middle of each
-conversion's swing. The full forms in benches/full/ are the benches as they were before, and `make characterise`
-runs them outside CI at every corner, with the Monte Carlo's 30 samples; the datasheets and the design notes take
-their figures from that run. `temperature` has one form. tests/test_channel_benches.py runs every form on an ideal
-stand-in.
+CI runs the short form of each bench. `transfer` and `startup` simulate each conversion only over its own window,
+from the SW fall that starts the reset sequence to 10 us after the pulse, and `comparator` only the discharge that
+ends a pulse. `mc` and `supply` take the two-point slope from the currents and the capacitance on VC, which the bench
+holds at the middle of each conversion's swing. `temperature` takes full scale from 0.8 and 1.1 V. The full forms
+in benches/full/ are the benches as they stood before, and `make characterise` runs them outside CI at every corner,
+with the Monte Carlo's 30 samples; the datasheets and the design notes take their figures from that run.
+tests/test_channel_benches.py runs every form on an ideal stand-in.
 
 ## Studies
 
