@@ -2387,7 +2387,7 @@ Monte Carlo of other seeds
      - 0.98848 to 1.0266
      - 3,241
 
-All four lie under the row's 1.333 %, and above the budget's 1.0 % in none. The CPU seconds are those of
+All four lie under the row's 1.333 % and under the design budget of 1.0 %. The CPU seconds are those of
 ``/usr/bin/time`` around each run of 100 samples on 2 cores, with the four runs side by side.
 
 Cost

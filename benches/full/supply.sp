@@ -11,8 +11,14 @@ Cload geout vss 1p
 * RESET is low for 0.25 ms, longer than the 0.2 ms within which the reset sequence must end (C3). Each release comes
 * 0.25 ms before an SW rise, and a pulse of up to 1 ms fits before RESET falls. Conversion i runs from 0.25 + 2i to
 * 2 + 2i ms, and a pulse must end 10 us before RESET falls.
-Vsw sw 0 pulse(0 {supply} 0.5m 100n 100n 0.4999m 1m)
+Vsw sw start pulse(0 {supply} 0.5m 100n 100n 0.4999m 1m)
 Vreset reset 0 pulse(0 {supply} 0.25m 100n 100n 1.7499m 2m)
+
+* SW is also high for the first 20 us, so the operating point has the reset latches clear and no reset current on
+* Cp, and the reset sequence runs from the SW fall at 20 us, 0.23 ms before the first release. With SW low there,
+* ngspice found no operating point of SG13G2 at ss_cold and ff_cold once the reference carried its Cp units on K
+* and PBIAS.
+Vstart start 0 pwl(0 {supply} 20u {supply} 20.1u 0)
 
 * VSEN STEPS
 * The end points of the transfer, 1.1 V and then 0.5 V, changed 0.45 ms before the second SW rise. The run stops
