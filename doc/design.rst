@@ -2342,16 +2342,15 @@ within 0.01 us, and by 0.03 to 0.40 us on SG13G2 (Monte Carlo forms, below).
 Short form against full form
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-@@FORMS@@
+A comparison of each short form's rows with its full form's, bench by bench and corner by corner, is not recorded.
 
 Monte Carlo forms
 ~~~~~~~~~~~~~~~~~
 
-The slope of each of the first 10 samples of CI's seed from the short form against the full form's transient,
-``signoff sim signoff/channel_<kit>.toml mc mc_full --schematic --corner tt --samples 10``, @@MCFORMSRUN@@. Both
-benches draw the same mismatch for a sample, since the bench's own elements hold no random function.
-
-@@MCFORMS@@
+The short form's slope was compared with the full form's transient on the first 10 samples of CI's seed, with
+``signoff sim signoff/channel_<kit>.toml mc mc_full --schematic --corner tt --samples 10``. Both benches draw the
+same mismatch for a sample, since the bench's own elements hold no random function. The commit of that run and the
+slope of each sample are not recorded. The design review gives the agreement that it reached (T2).
 
 On SG13G2 three of these samples were also run with the full form at a 0.1 us cap (1.01123, 0.998348 and
 0.995222 us/mV for samples 1, 6 and 8, against 1.01124, 0.998367 and 0.99524 at 2 us), so the SG13G2 spread is the
@@ -2361,7 +2360,8 @@ Monte Carlo of other seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 100 samples each of seeds 7 and 14, ``signoff sim signoff/channel_<kit>.toml mc --schematic --samples 100 --seed
-<seed>`` at commit 21b3224 (the mc bench and circuit as at @@FINAL@@). No run was voided.
+<seed>`` at commit 21b3224 (the mc bench and the channel's circuit are the same at commit a60dc8e). No run was
+voided.
 
 .. list-table::
    :header-rows: 1
@@ -2393,4 +2393,5 @@ All four lie under the row's 1.333 % and under the design budget of 1.0 %. The C
 Cost
 ~~~~
 
-@@COST@@
+The CPU time of each short form against its full form is not recorded. CI's ``bash .ci/run`` on a clean clone at
+commit a60dc8e, whose ``make test`` runs every short form in both kits, passed in 2,346 s.

@@ -101,9 +101,10 @@ Resistor array
 ~~~~~~~~~~~~~~
 
 ``resistor_array`` stands series strings of one unit resistor side by side in one row, inside a substrate ring. Its
-test cell ``res_ratio`` holds R1, R2 and R3 of the channel as 5, 12 and 15 units of 100 kOhm, and the channel's
-slope then depends only on R2/R1 and R3/R1. The unit is res_xhigh_po 2.85 um wide from Magic's generator on SKY130,
-and a straight rppd 0.5 um wide from the SG13_dev PCell on SG13G2. ``fieldsense/sizing.py`` works out its length at
+test cell ``res_ratio`` holds strings R1, R2 and R3 of 5, 12 and 15 units of 100 kOhm and shows the array's
+matching. The channel itself uses R1 = 4 units and R2 = 12 units, with R3 = R2 (design notes, Channel: hand
+analysis, Ratios). The unit is res_xhigh_po 2.85 um wide from Magic's generator on SKY130, and a straight rppd
+0.5 um wide from the SG13_dev PCell on SG13G2. ``fieldsense/sizing.py`` works out its length at
 tt from the kit's model equations and rounds it to 10 nm on SKY130, where the generator centres the body, and to
 5 nm on SG13G2.
 

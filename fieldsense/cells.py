@@ -53,7 +53,7 @@ CELLS = {
     "pair_cc": Entry("common-centroid PMOS pair of the comparator, in its n-tap ring", ("VDD", "n"), True),
     "ring_p": Entry("substrate tap ring around one NMOS device", ("VSS", "p"), True),
     "tgate": Entry("transmission gate of one nhv and one phv device, each in a tap ring of its own", None, True),
-    "res_ratio": Entry("R1, R2 and R3 of the channel, 5, 12 and 15 interleaved units of 100 kOhm", None, True),
+    "res_ratio": Entry("resistor array matching test, strings R1, R2 and R3 of 5, 12 and 15 interleaved units of 100 kOhm", None, True),
     "cap_array": Entry("MIM unit array of Cp in a ring of dummy units", None, True),
 }
 
